@@ -41,25 +41,29 @@ end
 let m_tail_margin_mv = 1000*(abs(@m.xdut.xm_tail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_tail.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_in_p_margin_mv = 1000*(abs(@m.xdut.xm_in_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm_in_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m_in_n_margin_mv = 1000*(abs(@m.xdut.xm_in_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm_in_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m_long_n_src_margin_mv = 1000*(abs(@m.xdut.xm_long_n_src.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_long_n_src.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_long_n_diode_margin_mv = 1000*(abs(@m.xdut.xm_long_n_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_long_n_diode.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_long_p_src_margin_mv = 1000*(abs(@m.xdut.xm_long_p_src.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_long_p_src.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_long_p_diode_margin_mv = 1000*(abs(@m.xdut.xm_long_p_diode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_long_p_diode.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_sink_p_margin_mv = 1000*(abs(@m.xdut.xm_sink_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_sink_p.msky130_fd_pr__nfet_01v8[vdsat]))
 let m_sink_cm_p_margin_mv = 1000*(abs(@m.xdut.xm_sink_cm_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_sink_cm_p.msky130_fd_pr__nfet_01v8[vdsat]))
-let m_ncas_p_margin_mv = 1000*(abs(@m.xdut.xm_ncas_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_ncas_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_ncas_p_margin_mv = 1000*(abs(@m.xdut.xm_ncas_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm_ncas_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let m_pcas_p_margin_mv = 1000*(abs(@m.xdut.xm_pcas_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm_pcas_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m_top_p_margin_mv = 1000*(abs(@m.xdut.xm_top_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_top_p.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_sink_n_margin_mv = 1000*(abs(@m.xdut.xm_sink_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_sink_n.msky130_fd_pr__nfet_01v8[vdsat]))
 let m_sink_cm_n_margin_mv = 1000*(abs(@m.xdut.xm_sink_cm_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_sink_cm_n.msky130_fd_pr__nfet_01v8[vdsat]))
-let m_ncas_n_margin_mv = 1000*(abs(@m.xdut.xm_ncas_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_ncas_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_ncas_n_margin_mv = 1000*(abs(@m.xdut.xm_ncas_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm_ncas_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let m_pcas_n_margin_mv = 1000*(abs(@m.xdut.xm_pcas_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm_pcas_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m_top_n_margin_mv = 1000*(abs(@m.xdut.xm_top_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_top_n.msky130_fd_pr__pfet_01v8[vdsat]))
 let n_aux_tail_margin_mv = 1000*(abs(@m.xdut.xn_aux_tail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xn_aux_tail.msky130_fd_pr__pfet_01v8[vdsat]))
 let n_aux_in_p_margin_mv = 1000*(abs(@m.xdut.xn_aux_in_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_in_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let n_aux_sink_p_margin_mv = 1000*(abs(@m.xdut.xn_aux_sink_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xn_aux_sink_p.msky130_fd_pr__nfet_01v8[vdsat]))
-let n_aux_ncas_p_margin_mv = 1000*(abs(@m.xdut.xn_aux_ncas_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xn_aux_ncas_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let n_aux_ncas_p_margin_mv = 1000*(abs(@m.xdut.xn_aux_ncas_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_ncas_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let n_aux_pcas_p_margin_mv = 1000*(abs(@m.xdut.xn_aux_pcas_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_pcas_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let n_aux_top_p_margin_mv = 1000*(abs(@m.xdut.xn_aux_top_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_top_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let n_aux_in_n_margin_mv = 1000*(abs(@m.xdut.xn_aux_in_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_in_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let n_aux_sink_n_margin_mv = 1000*(abs(@m.xdut.xn_aux_sink_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xn_aux_sink_n.msky130_fd_pr__nfet_01v8[vdsat]))
-let n_aux_ncas_n_margin_mv = 1000*(abs(@m.xdut.xn_aux_ncas_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xn_aux_ncas_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let n_aux_ncas_n_margin_mv = 1000*(abs(@m.xdut.xn_aux_ncas_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_ncas_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let n_aux_pcas_n_margin_mv = 1000*(abs(@m.xdut.xn_aux_pcas_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_pcas_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let n_aux_top_n_margin_mv = 1000*(abs(@m.xdut.xn_aux_top_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xn_aux_top_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let n_aux_cm_tail_margin_mv = 1000*(abs(@m.xdut.xn_aux_cm_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xn_aux_cm_tail.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -91,6 +95,18 @@ if m_in_p_margin_mv < worst_margin_mv
 end
 if m_in_n_margin_mv < worst_margin_mv
   let worst_margin_mv = m_in_n_margin_mv
+end
+if m_long_n_src_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_long_n_src_margin_mv
+end
+if m_long_n_diode_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_long_n_diode_margin_mv
+end
+if m_long_p_src_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_long_p_src_margin_mv
+end
+if m_long_p_diode_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_long_p_diode_margin_mv
 end
 if m_sink_p_margin_mv < worst_margin_mv
   let worst_margin_mv = m_sink_p_margin_mv
@@ -224,12 +240,13 @@ end
 if p_aux_cm_dump_diode_margin_mv < worst_margin_mv
   let worst_margin_mv = p_aux_cm_dump_diode_margin_mv
 end
-print m_tail_margin_mv m_in_p_margin_mv m_in_n_margin_mv m_sink_p_margin_mv m_sink_cm_p_margin_mv m_ncas_p_margin_mv m_pcas_p_margin_mv m_top_p_margin_mv
-print m_sink_n_margin_mv m_sink_cm_n_margin_mv m_ncas_n_margin_mv m_pcas_n_margin_mv m_top_n_margin_mv n_aux_tail_margin_mv n_aux_in_p_margin_mv n_aux_sink_p_margin_mv
-print n_aux_ncas_p_margin_mv n_aux_pcas_p_margin_mv n_aux_top_p_margin_mv n_aux_in_n_margin_mv n_aux_sink_n_margin_mv n_aux_ncas_n_margin_mv n_aux_pcas_n_margin_mv n_aux_top_n_margin_mv
-print n_aux_cm_tail_margin_mv n_aux_cm_sense_p_margin_mv n_aux_cm_sense_n_margin_mv n_aux_cm_ref_margin_mv n_aux_cm_diode_margin_mv n_aux_cm_dump_diode_margin_mv p_aux_tail_margin_mv p_aux_in_p_margin_mv
-print p_aux_top_p_margin_mv p_aux_pcas_p_margin_mv p_aux_ncas_p_margin_mv p_aux_sink_p_margin_mv p_aux_in_n_margin_mv p_aux_top_n_margin_mv p_aux_pcas_n_margin_mv p_aux_ncas_n_margin_mv
-print p_aux_sink_n_margin_mv p_aux_cm_tail_margin_mv p_aux_cm_sense_p_margin_mv p_aux_cm_sense_n_margin_mv p_aux_cm_ref_margin_mv p_aux_cm_diode_margin_mv p_aux_cm_dump_diode_margin_mv
+print m_tail_margin_mv m_in_p_margin_mv m_in_n_margin_mv m_long_n_src_margin_mv m_long_n_diode_margin_mv m_long_p_src_margin_mv m_long_p_diode_margin_mv m_sink_p_margin_mv
+print m_sink_cm_p_margin_mv m_ncas_p_margin_mv m_pcas_p_margin_mv m_top_p_margin_mv m_sink_n_margin_mv m_sink_cm_n_margin_mv m_ncas_n_margin_mv m_pcas_n_margin_mv
+print m_top_n_margin_mv n_aux_tail_margin_mv n_aux_in_p_margin_mv n_aux_sink_p_margin_mv n_aux_ncas_p_margin_mv n_aux_pcas_p_margin_mv n_aux_top_p_margin_mv n_aux_in_n_margin_mv
+print n_aux_sink_n_margin_mv n_aux_ncas_n_margin_mv n_aux_pcas_n_margin_mv n_aux_top_n_margin_mv n_aux_cm_tail_margin_mv n_aux_cm_sense_p_margin_mv n_aux_cm_sense_n_margin_mv n_aux_cm_ref_margin_mv
+print n_aux_cm_diode_margin_mv n_aux_cm_dump_diode_margin_mv p_aux_tail_margin_mv p_aux_in_p_margin_mv p_aux_top_p_margin_mv p_aux_pcas_p_margin_mv p_aux_ncas_p_margin_mv p_aux_sink_p_margin_mv
+print p_aux_in_n_margin_mv p_aux_top_n_margin_mv p_aux_pcas_n_margin_mv p_aux_ncas_n_margin_mv p_aux_sink_n_margin_mv p_aux_cm_tail_margin_mv p_aux_cm_sense_p_margin_mv p_aux_cm_sense_n_margin_mv
+print p_aux_cm_ref_margin_mv p_aux_cm_diode_margin_mv p_aux_cm_dump_diode_margin_mv
 print worst_margin_mv
 .endc
 .end
