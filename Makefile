@@ -47,8 +47,18 @@ cpu-time: netlists
 	$(SIM) modulator_5us --corner ss_cold --out build/cpu-time
 	grep -h "time" build/cpu-time/spec/modulator_5us/ss_cold/run.log | tee $(REVIEW)/cpu-time.txt
 
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSINGS := x_ss_cold_low_passives x_ff_low_supply_hot x_ff_hot x_tt_high_passives x_tt_low_passives
+CROSSING_BENCHES := ota1_ac ota1_noise ota2_ac comparator bias clkgen switch_sweep
+
+crossings: netlists
+	@mkdir -p $(REVIEW)
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench || exit 1; \
+	done; done 2>&1 | tee $(REVIEW)/crossings.txt
+
 # design review runs, recorded in doc/design_review.rst
-review: review-r2 review-r3 review-r4 review-r5 review-r6 review-r8
+review: review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 review-r10 review-r11
 
 review-r2: netlists
 	@mkdir -p $(REVIEW)
@@ -78,8 +88,16 @@ review-r8: netlists
 	{ for corner in ss_cold ss_hot ff_cold; do $(SIM) switch_sweep --corner $$corner || exit 1; done; \
 	  $(SIM) cs1_settling --corner ss_cold; } 2>&1 | tee $(REVIEW)/r8.txt
 
+review-r10: netlists
+	@mkdir -p $(REVIEW)
+	for corner in tt ss_cold ss_hot ff_cold; do $(SIM) ota1_noise --corner $$corner || exit 1; done 2>&1 | tee $(REVIEW)/r10.txt
+
+review-r11: netlists
+	@mkdir -p $(REVIEW)
+	$(SIM) ota1_psrr --corner tt --samples 30 2>&1 | tee $(REVIEW)/r11.txt
+
 clean:
 	rm -rf build
 
-.PHONY: all setup schematics netlists modulator test cpu-time review review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 clean
+.PHONY: all setup schematics netlists modulator test cpu-time crossings review review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 review-r10 review-r11 clean
 .SHELLFLAGS := -o pipefail -c

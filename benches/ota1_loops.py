@@ -2,7 +2,8 @@
 
 Run by signoff as a command bench. Each loop is opened at the gates that it drives by
 moving them onto a new net of a copy of the ota1 subcircuit, and the return ratio is
-read there by Tian's method, as in benches/ota1_ac.sp.
+read there by Tian's method, as in benches/ota1_ac.sp. The gates are found by their
+nets, so the same code opens the schematic and the extracted netlist.
 """
 
 import os
@@ -10,13 +11,15 @@ import re
 import subprocess
 import sys
 
-# loop: [(net, devices whose gate is moved)], one entry per side of a differential break
+# loop: [(net, channel nets)] per side of a differential break; the gates on that net whose
+# drain or source is one of the channel nets are moved, so the break holds for the schematic
+# and for the extracted netlist, whose devices have other names and are split into fingers
 LOOPS = {
-    "boost_n": [("gate_n_p", ["m_ncas_p"]), ("gate_n_n", ["m_ncas_n"])],
-    "boost_p": [("gate_p_p", ["m_pcas_p"]), ("gate_p_n", ["m_pcas_n"])],
+    "boost_n": [("gate_n_p", ["fold_p"]), ("gate_n_n", ["fold_n"])],
+    "boost_p": [("gate_p_p", ["top_p"]), ("gate_p_n", ["top_n"])],
     "aux_cmfb_n": [("n_aux_cm", ["n_aux_top_p", "n_aux_top_n"])],
-    "aux_cmfb_p": [("p_aux_cm", ["p_aux_sink_p", "p_aux_sink_n"])],
-    "cmfb": [("cmfb", ["m_sink_cm_p", "m_sink_cm_n"])],
+    "aux_cmfb_p": [("p_aux_cm", ["p_aux_bottom_p", "p_aux_bottom_n"])],
+    "cmfb": [("cmfb", ["fold_p", "fold_n"])],
 }
 AUX = ["boost_n", "boost_p", "aux_cmfb_n", "aux_cmfb_p"]
 INSTANCE = "xdut inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd vss ota1"
@@ -70,29 +73,26 @@ def open_cell(netlist):
     lines = netlist.splitlines()
     start = next(i for i, line in enumerate(lines) if re.match(r"\.subckt ota1\s", line, re.I))
     end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
-    moved = {}
     ports = []
     for sides in LOOPS.values():
-        for net, devices in sides:
+        for net, _ in sides:
             ports += [net, f"{net}_open"]
-            for device in devices:
-                moved[f"x{device}"] = (net, f"{net}_open")
     body = [lines[start].replace(" ota1 ", " ota1_open ", 1) + " " + " ".join(ports)]
-    found = set()
+    moved = {net: 0 for net in ports[::2]}
     for line in lines[start + 1:end]:
         fields = line.split()
-        key = fields[0].lower() if fields else ""
-        if key in moved:
-            net, split = moved[key]
-            if fields[2] != net:
-                raise SystemExit(f"{key}: gate is {fields[2]}, expected {net}")
-            fields[2] = split
+        if len(fields) > 5 and fields[0][0] in "xXmM" and any("fet" in f.lower() for f in fields[5:7]):
+            drain, gate, source = (f.lower() for f in fields[1:4])
+            for sides in LOOPS.values():
+                for net, channel in sides:
+                    if gate == net and (drain in channel or source in channel):
+                        fields[2] = f"{net}_open"
+                        moved[net] += 1
             line = " ".join(fields)
-            found.add(key)
         body.append(line)
-    missing = set(moved) - found
+    missing = [net for net, count in moved.items() if count == 0]
     if missing:
-        raise SystemExit(f"devices not in the ota1 netlist: {sorted(missing)}")
+        raise SystemExit(f"no gate found to move for the breaks at {missing}")
     body.append(".ends ota1_open")
     return "\n".join(body) + "\n", ports
 
