@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while the design was built, with its cause and
-the fix that was kept. Every figure here comes from the schematic netlists
-with estimated wire loads, from the bench or run that the entry names; none
-comes from the model or from a layout.
+the fix that was kept. Every figure here comes from the schematic netlists,
+from the bench or run that the entry names; none comes from the model or
+from a layout. The schematics carry estimated wire loads, except OTA1's in
+the three entries on its noise, supply rejection and boosting loop, which
+were measured after its wire loads were dropped for its layout.
 
 Whole-circuit transient too slow with a 0.2 ns step
 ---------------------------------------------------
@@ -110,9 +112,43 @@ long, 2.5 and 5 uA) carry a ratio of 1.3 instead of 2, and its 5 uA sense
 pair cannot make up the difference. The folding nodes then sit at 0.15 and
 0.17 V, 4 to 27 mV above the sinks' Vdsat, and the sinks' output conductance,
 different on the two sides, turns the 2% of supply ripple on the folding
-nodes into a differential current. Not fixed yet: the booster's CMFB needs
-longer, better matched mirror devices and more sense current, which moves
-the pole that sets its margin. The rows stand in signoff/pending.
+nodes into a differential current. The diode, its copy in the sense branch
+and the top devices are now 1 um long with 5.7 times the area, the folding
+nodes sit about 0.1 V higher on lvt cascodes, and the long sinks (below)
+have far less output conductance. ``make review-r11`` gives 67.9 dB for the
+worst of the 30 samples at tt, on the schematic.
+
+OTA1 flicker noise three times its budget
+-----------------------------------------
+
+A .noise run of OTA1 in its integrating-phase configuration gave 47 uV
+input-referred from 10 Hz to 40 kHz at tt (518 nV/rtHz at 1 kHz), against
+the 15 uV that the plan's noise budget gives OTA1. About 80% of the power at
+1 kHz came from the four NMOS sinks (1 um long), 14% from the NMOS-cascode
+booster's sinks and 3% from the input pair. The drain-current flicker of a
+current source, referred to the input, scales with its current over the
+square of its length and hardly with its overdrive, so the sinks and the
+booster's sinks are now 5 um long and the top sources 2 um. Each set mirrors
+a local diode of its own length fed by one unit from the bias lines, since a
+1 um reference would not set the current of a 5 um device; the noise of
+that diode is common to both sides. The input pair doubled in width to
+96 um, which deepened its weak inversion and cut its own flicker. The
+ota1_noise bench (``make review-r10``) gives 12.5 uV at tt, 11.6 uV at
+ss_cold, 12.8 uV at ss_hot and 11.8 uV at ff_cold on the schematic, with a
+white floor of 14 to 21 nV/rtHz.
+
+NMOS boosting loop margin lost to the longer sinks
+--------------------------------------------------
+
+With the sinks first drawn 5 um long at the old ratio (80 um wide), the
+folding nodes carried about three times their capacitance, the folding pole
+fell under the NMOS boosting loop's crossover, and ota1_loops gave 8.9
+degrees at tt (the hold-phase main loop went negative). The sinks now run at
+half the width for a larger overdrive, the NMOS cascodes are lvt so that
+the folding nodes sit higher for the larger Vdsat, and the feedforward
+capacitors from the booster's CMFB mirror to the boosted gates grew from
+2.3 to 5 um square to keep their zero on the slower mirror pole. ota1_loops
+gives 57.7 degrees for the worst auxiliary loop at tt, on the schematic.
 
 First-integrator settling at the slow corners
 ---------------------------------------------

@@ -98,6 +98,24 @@ wire loads.
        +2048 (see the decimator's coding rule).
      - The decimator bench with runs of 46 ones and 46 zeros. Open: the
        decimator is not built yet.
+   * - R10
+     - OTA1's input-referred noise from 10 Hz to 40 kHz is 47 uV at tt
+       (42 to 48 uV over the corners) against the 15 uV of the noise
+       budget, 80% of it the flicker noise of the NMOS sinks.
+     - high
+     - Sinks and the NMOS booster's sinks 5 um long, top sources 2 um, each
+       set on a local diode of its own length; an input pair of 96 um.
+     - ``make review-r10``: ota1_noise at the four corners, 15 uV or less,
+       held by the row ota1_inband_noise of the project's configuration.
+   * - R11
+     - Under mismatch 4 of 30 samples give under 60 dB of supply
+       rejection, the worst 51.5 dB, because the NMOS booster's CMFB mirror
+       lets the folding nodes fall to the sinks' Vdsat.
+     - medium
+     - The booster's CMFB diode, its copy and its top devices 1 um long;
+       folding nodes raised on lvt cascodes.
+     - ``make review-r11``: ota1_psrr over 30 fixed seeds at tt, 60 dB or
+       more in every sample.
 
 Recorded results
 ----------------
@@ -155,3 +173,14 @@ R8 (``make review-r8``)
 R9
    Open: the decimator is not built yet. Its coding rule is in the
    decimator's description and the case stands in signoff/pending.
+
+R10 (``make review-r10``)
+   OTA1 input-referred noise from 10 Hz to 40 kHz: 12.5 uV at tt, 11.6 uV
+   at ss_cold, 12.8 uV at ss_hot and 11.8 uV at ff_cold, with 125 to
+   135 nV/rtHz at 1 kHz and a white floor of 14 to 21 nV/rtHz. Met (15 uV
+   or less), on the schematic without wire loads.
+
+R11 (``make review-r11``)
+   ota1_psrr over 30 samples at tt: worst 67.9 dB from vdd and 67.9 dB from
+   vss (sample 10), against 51.5 dB before the repair. Met (60 dB or more),
+   on the schematic without wire loads.
