@@ -3,6 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bendsm.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := $(basename $(notdir $(wildcard circuits/*.py)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM = $(SIGNOFF) sim $(CONFIG)
@@ -26,6 +28,27 @@ build/netlist/%.spice: circuits/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# drawn blocks, and the bias subcircuit that the OTA1 layout configuration simulates beside it
+layout: build/layout/ota1.gds build/layout/ota1_merged.spice build/layout/bias.spice
+
+build/layout/ota1.gds: layout/ota1.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl > build/layout/ota1.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/layout/ota1.log; exit 1; }
+
+# Magic's extraction, then its parallel fingers merged for simulation time
+build/layout/ota1_merged.spice: build/layout/ota1.gds build/netlist/ota1.spice tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/ota1.toml ota1 -D ota1_extracted= --to build/layout/magic --out build/layout/extract
+	$(PYTHON) tools/merge_fingers.py build/layout/magic/ota1.spice $@
+
+build/layout/bias.spice: build/netlist/bias.spice
+	@mkdir -p $(@D)
+	sed -e 's/^[*][*][.]subckt/.subckt/' -e 's/^[*][*][.]ends/.ends/' -e '/^[.]end$$/d' $< > $@
+
+doc/ota1_layout.png: build/layout/ota1.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
 setup: build/setup.done
 
 build/setup.done: requirements.txt
@@ -35,7 +58,7 @@ build/setup.done: requirements.txt
 modulator: setup netlists
 	$(SIM) modulator --corner tt
 
-test: setup netlists
+test: setup netlists layout
 	$(PYTHON) -m unittest discover -s tests -t . -v
 	tools/check_schematics
 	@mkdir -p build
@@ -99,5 +122,5 @@ review-r11: netlists
 clean:
 	rm -rf build
 
-.PHONY: all setup schematics netlists modulator test cpu-time crossings review review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 review-r10 review-r11 clean
+.PHONY: all setup schematics netlists layout modulator test cpu-time crossings review review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 review-r10 review-r11 clean
 .SHELLFLAGS := -o pipefail -c

@@ -1,0 +1,23 @@
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1:3]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.max_hier()
+view.add_missing_layers()
+
+# implants, markers and wells would hide the devices, so only conductors are shown
+shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+layer = view.begin_layers()
+while not layer.at_end():
+    node = layer.current()
+    node.visible = (node.source_layer, node.source_datatype) in shown
+    layer.next()
+
+view.zoom_fit()
+view.save_image(png, 1000, 1000)

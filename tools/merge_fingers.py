@@ -1,0 +1,72 @@
+"""Merge the parallel fingers of an extracted netlist into one device with m fingers.
+
+Magic writes every finger as a device of its own, which costs the whole-circuit run twice
+its time. Fingers that share model, size, gate, body and the pair of channel nets become
+one instance with m set to their number and their mean junction geometry; dummies whose
+four terminals sit on one net are dropped, and every capacitor is kept as written.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+
+def parse(line):
+    fields = line.split()
+    nets = [f.lower() for f in fields[1:5]]
+    model = fields[5]
+    params = OrderedDict()
+    for field in fields[6:]:
+        key, value = field.split("=", 1)
+        params[key.lower()] = float(value)
+    return nets, model, params
+
+
+def merge(text):
+    out = []
+    groups = OrderedDict()
+    for line in text.splitlines():
+        if not re.match(r"[xXmM]\S*\s", line) or "fet" not in line:
+            out.append(("line", line))
+            continue
+        (drain, gate, source, body), model, params = parse(line)
+        if drain == gate == source == body:
+            continue
+        flipped = source < drain
+        if flipped:
+            drain, source = source, drain
+            params["ad"], params["as"] = params.get("as", 0.0), params.get("ad", 0.0)
+            params["pd"], params["ps"] = params.get("ps", 0.0), params.get("pd", 0.0)
+        key = (model, drain, gate, source, body, params["w"], params["l"])
+        if key not in groups:
+            groups[key] = []
+            out.append(("device", key))
+        groups[key].append(params)
+
+    lines = []
+    count = 0
+    for kind, item in out:
+        if kind == "line":
+            lines.append(item)
+            continue
+        model, drain, gate, source, body, width, length = item
+        fingers = groups[item]
+        mean = {k: sum(f.get(k, 0.0) for f in fingers) / len(fingers) for k in ("ad", "pd", "as", "ps")}
+        lines.append(
+            f"X{count} {drain} {gate} {source} {body} {model} "
+            f"ad={mean['ad']:.6g} pd={mean['pd']:.6g} as={mean['as']:.6g} ps={mean['ps']:.6g} "
+            f"w={width:.6g} l={length:.6g} m={len(fingers)}"
+        )
+        count += 1
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    source, target = sys.argv[1:3]
+    text = open(source).read()
+    with open(target, "w") as handle:
+        handle.write(merge(text))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
