@@ -1,10 +1,7 @@
-"""Merge the parallel fingers of an extracted netlist into one device with m fingers.
-
-Magic writes every finger as a device of its own, which costs the whole-circuit run twice
-its time. Fingers that share model, size, gate, body and the pair of channel nets become
-one instance with m set to their number and their mean junction geometry; dummies whose
-four terminals sit on one net are dropped, and every capacitor is kept as written.
-"""
+# Magic writes every finger as a device of its own, which doubles the whole-circuit run time.
+# Fingers that share model, size, gate, body and channel nets become one instance with m set
+# to their number and their mean junction geometry; dummies with one net on all four terminals
+# are dropped, and capacitors are kept as written.
 
 import re
 import sys

@@ -1,0 +1,35 @@
+import os
+import unittest
+
+from tools.merge_fingers import merge
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+class MergeFingers(unittest.TestCase):
+    def setUp(self):
+        with open(os.path.join(CASES, "fingers.spice")) as handle:
+            self.lines = merge(handle.read()).splitlines()
+        self.devices = [line.split() for line in self.lines if line.startswith("X")]
+
+    def test_parallel_fingers_in_either_orientation_become_one_device(self):
+        merged = [d for d in self.devices if d[1:5] == ["a", "g", "vss", "vss"] and "l=0.5" in d]
+        self.assertEqual(len(merged), 1)
+        self.assertIn("m=2", merged[0])
+
+    def test_junction_geometry_is_kept_per_terminal(self):
+        merged = next(d for d in self.devices if d[1] == "a" and "l=0.5" in d)
+        fields = dict(f.split("=") for f in merged[6:])
+        self.assertAlmostEqual(float(fields["ad"]), 0.29)
+        self.assertAlmostEqual(float(fields["as"]), 0.58)
+
+    def test_other_length_and_other_drain_stay_apart(self):
+        self.assertEqual(len(self.devices), 3)
+
+    def test_shorted_dummy_dropped_and_capacitor_kept(self):
+        self.assertFalse(any(d[1:5] == ["vss"] * 4 for d in self.devices))
+        self.assertIn("Cw0 a b 1e-15", self.lines)
+
+
+if __name__ == "__main__":
+    unittest.main()
