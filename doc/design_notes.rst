@@ -3,10 +3,11 @@ Design notes
 
 Each entry is a failure met while the design was built, with its cause and
 the fix that was kept. Every figure here comes from the schematic netlists,
-from the bench or run that the entry names; none comes from the model or
-from a layout. The schematics carry estimated wire loads, except OTA1's in
-the three entries on its noise, supply rejection and boosting loop, which
-were measured after its wire loads were dropped for its layout.
+from the bench or run that the entry names, except the entries on OTA1's
+layout, whose figures come from its extracted netlist. None comes from the
+model. The schematics carry estimated wire loads, except OTA1's in the
+three entries on its noise, supply rejection and boosting loop, which were
+measured after its wire loads were dropped for its layout.
 
 Whole-circuit transient too slow with a 0.2 ns step
 ---------------------------------------------------
@@ -149,6 +150,53 @@ the folding nodes sit higher for the larger Vdsat, and the feedforward
 capacitors from the booster's CMFB mirror to the boosted gates grew from
 2.3 to 5 um square to keep their zero on the slower mirror pole. ota1_loops
 gives 57.7 degrees for the worst auxiliary loop at tt, on the schematic.
+
+Generator cells drawn into one another
+--------------------------------------
+
+The first OTA1 layout had 406 DRC errors. ``magic::gencell_makecell`` names
+a device cell by a short hash of its parameters, and a pfet_01v8_lvt of
+2 um with one finger and one of 6 um with two fingers got the same name, so
+the second was drawn into the first. layout/ota1.tcl now names each device
+cell itself and draws each set of parameters once.
+
+A script procedure hid Magic's own command
+------------------------------------------
+
+Every device cell of an early OTA1 layout came out empty. A Tcl procedure of
+the layout script was named ``snap``, which replaced Magic's command of that
+name, and the kit's generators call it. The procedure was renamed.
+
+Unequal CMFB coupling in the first OTA1 wiring
+----------------------------------------------
+
+On the first extracted OTA1, int1_step at ss_cold showed a virtual-ground
+offset of -28.7 mV and a settling error of 1.2e-3. refresh_out_p ran beside
+cmfb for 19 fF of coupling and refresh_out_n hardly at all, so each refresh
+kicked the control node by a differential amount. The tracks and spines are
+now ordered so that both halves of each differential net have the same
+neighbours, a rail or an empty track. The same run then gave -3.4 mV and
+6.2e-6.
+
+PMOS boosting loop margin lost to wiring
+----------------------------------------
+
+The first placement left 36 fF of wiring on the PMOS booster's folding
+nodes, and ota1_loops on the extracted OTA1 gave 44 degrees at ff_cold
+against 54 on the schematic. The booster's devices now sit at the row ends
+beside the vertical spines, with 17 fF, and the loop has 57 degrees.
+
+Extracted OTA1 twice as slow to simulate
+----------------------------------------
+
+Magic writes each finger as a device, 275 in OTA1 against 77 in the
+schematic, and ota1_ac at tt took 43 s instead of 19 s; the 5 us
+whole-circuit run took 131 s instead of 62 s. The capacitors cost almost
+nothing. ``make layout`` now merges the parallel fingers of Magic's
+netlist into one device each with ``m`` set to their number, keeping every
+capacitor, and the configurations simulate that netlist, which signoff
+matches against the schematic. ota1_ac at tt gives the same figures to
+five digits from both netlists.
 
 First-integrator settling at the slow corners
 ---------------------------------------------
