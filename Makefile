@@ -104,7 +104,7 @@ review-r5: netlists
 
 review-r6: netlists
 	@mkdir -p $(REVIEW)
-	for corner in tt ss_hot ss_cold; do $(SIM) int1_step --corner $$corner || exit 1; done 2>&1 | tee $(REVIEW)/r6.txt
+	for corner in tt ss_hot ss_cold ff_cold; do $(SIM) int1_step --corner $$corner || exit 1; done 2>&1 | tee $(REVIEW)/r6.txt
 
 review-r8: netlists
 	@mkdir -p $(REVIEW)

@@ -1,8 +1,8 @@
 bendsm integrator 1, largest opposite step after i1 = +-0.75
 
-* d is driven by the bench and kit switches across ci1 hold i1 at 0 until
-* clock 30, which takes i1 to 0.75 (x = 0.5, v = -1); clock 31 steps it by
-* 0.855 of full scale the other way (x = -0.71, v = +1); sense = -1 mirrors it all
+* d is driven by the bench and a reset through kit switches holds i1 at 0 until
+* clock 30, which takes i1 to 0.75 (x = 0.5, v = -1); clock 31 steps it by 0.855
+* of full scale the other way (x = -0.71, v = +1); sense = -1 mirrors it all
 .param period=195.3125n start=1u sense=1
 .param dlow={vdd*(1 - sense)/2} dhigh={vdd*(1 + sense)/2}
 .include ../circuits/modulator.spice
@@ -29,24 +29,36 @@ rxn xn0 xn 200
 
 vclk0 clk0 0 pulse(0 {vdd} {start} 1n 1n {period/2 - 1n} {period})
 rclk clk0 clk 100
-vd0 d0 0 pulse({dlow} {dhigh} {start + 3*period + 5n} 1n 1n {2*period - 2n} {4*period})
+* d moves a quarter period into phi1, while both dac switches are off. At 1.62 V phi2e
+* falls 7 ns after clk, so an edge just after clk would leak the next bit into the last transfer.
+vd0 d0 0 pulse({dlow} {dhigh} {start + 3.25*period} 1n 1n {2*period - 2n} {4*period})
 rd d0 d 1k
 
 * reset released in phi1 of clock 30, while OTA1 holds
-vrst0 rst0 0 pwl(0 0 0.5u {vdd} {start + 30*period + 20n} {vdd} {start + 30*period + 21n} 0)
+vrst0 rst0 0 pwl(0 0 0.5u {vdd} {start + 30.25*period} {vdd} {start + 30.25*period + 1n} 0)
 rrst rst0 rst 100
-vrstn0 rstn0 0 pwl(0 0 0.5u 0 {start + 30*period + 20n} 0 {start + 30*period + 21n} {vdd})
+vrstn0 rstn0 0 pwl(0 0 0.5u 0 {start + 30.25*period} 0 {start + 30.25*period + 1n} {vdd})
 rrstn rstn0 rst_n 100
-xrstp vg1p i1p rst rst_n vdd 0 tgate_mid
-xrstn vg1n i1n rst rst_n vdd 0 tgate_mid
+
+* the reset feeds i1 back to the virtual grounds around vcmi, so the OTA1 inputs start
+* at vcmi as in the modulator; a plain short across ci1 would leave them at the output
+* common mode, 0.3 V higher at 1.62 V, for some ten clocks after release
+bshiftp shiftp 0 v = v(xloop.vcmi) + (v(i1p) - v(i1n)) / 2
+bshiftn shiftn 0 v = v(xloop.vcmi) - (v(i1p) - v(i1n)) / 2
+xrstp vg1p shiftp rst rst_n vdd 0 tgate_n
+xrstn vg1n shiftn rst rst_n vdd 0 tgate_n
 
 xloop xp xn vrefp vrefn vcm iref clk d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd 0 loop_filter
 * the comparator's input load on the summing nodes
 xcmp sump sumn latch dq dq_n vdd 0 comparator
 
-.save v(i1p) v(i1n) v(i2p) v(i2n) v(xloop.phi1e) v(sump) v(sumn)
+.save v(i1p) v(i1n) v(i2p) v(i2n) v(xloop.phi1e) v(sump) v(sumn) v(vg1p) v(vg1n) v(xloop.vcmi)
 .csparam start={start} supply={vdd}
 .tran 2n {start + 33*period}
+
+* the floating virtual grounds hold their charge to about 2e-4 of the step at the default
+* reltol and 2e-5 at 1e-4, which is the size of the settling error itself
+.option reltol=3e-5
 
 .control
 foreach sense 1 -1
@@ -57,12 +69,18 @@ foreach sense 1 -1
   let i1 = v(i1p) - v(i1n)
   let i2 = v(i2p) - v(i2n)
   let sum = v(sump) - v(sumn)
-  let before = start + 31 * 195.3125e-9 - 3e-9
+  let hold = start + 31 * 195.3125e-9
   let after = start + 32 * 195.3125e-9 - 3e-9
   let later = start + 32 * 195.3125e-9
-  meas tran i1_before find i1 at=$&before
-  meas tran i1_after find i1 at=$&after
   let half = supply / 2
+
+  * start state 5 ns before the hold phase ends, clear of the phi1e edge
+  meas tran hold_end when v(xloop.phi1e)=$&half fall=1 td=$&hold
+  let held = hold_end - 5e-9
+  meas tran i1_before find i1 at=$&held
+  let vgcm = (v(vg1p) + v(vg1n)) / 2 - v(xloop.vcmi)
+  meas tran vg_offset find vgcm at=$&held
+  meas tran i1_after find i1 at=$&after
   meas tran phi1e_fall when v(xloop.phi1e)=$&half fall=1 td=$&later
   let early = phi1e_fall - 10e-9
   meas tran i1_early find i1 at=$&early
@@ -73,12 +91,16 @@ foreach sense 1 -1
   meas tran sum_late find sum at=$&phi1e_fall
   let step = i1_after - i1_before
   let step_fs = step / 0.8
+  let start_fs = i1_before / 0.8
+  let offset_mv = 1e3 * vg_offset
   let ring1 = 1e3 * abs(i1_late - i1_early)
   let ring2 = 1e3 * abs(i2_late - i2_early)
   let ringsum = 1e3 * abs(sum_late - sum_early)
   set step = "$&step"
   set fast = "$&i1_after"
   set step_fs = "$&step_fs"
+  set start_fs = "$&start_fs"
+  set offset_mv = "$&offset_mv"
   set ring1 = "$&ring1"
   set ring2 = "$&ring2"
   set ringsum = "$&ringsum"
@@ -92,13 +114,17 @@ foreach sense 1 -1
   let error = abs($fast - i1_settled) / abs($step)
   if $sense > 0
     echo "settling_error_up = $&error"
+    echo "start_up_fs = $start_fs"
     echo "step_up_fs = $step_fs"
+    echo "vg_cm_offset_up_mv = $offset_mv"
     echo "c1_tap_drift_up_mv = $ring1"
     echo "c2_tap_drift_up_mv = $ring2"
     echo "sum_drift_up_mv = $ringsum"
   else
     echo "settling_error_down = $&error"
+    echo "start_down_fs = $start_fs"
     echo "step_down_fs = $step_fs"
+    echo "vg_cm_offset_down_mv = $offset_mv"
     echo "c1_tap_drift_down_mv = $ring1"
     echo "c2_tap_drift_down_mv = $ring2"
     echo "sum_drift_down_mv = $ringsum"

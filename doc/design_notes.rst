@@ -198,13 +198,24 @@ capacitor, and the configurations simulate that netlist, which signoff
 matches against the schematic. ota1_ac at tt gives the same figures to
 five digits from both netlists.
 
-First-integrator settling at the slow corners
----------------------------------------------
+First-integrator step bench misread at the slow corners
+-------------------------------------------------------
 
-The int1_step run of the design review leaves 1.2e-2 of the step at ss_hot
-and up to 2.0e-2 at ss_cold at the end of phi2, against 1e-4, after the
-largest opposite step from near full swing. At tt it leaves 2.1e-5. Not
-fixed yet; it stands in signoff/pending.
+int1_step once left 1.2e-2 of the step at ss_hot and 2.0e-2 at ss_cold
+against 1e-4, with a step of 1.11 of full scale where the bench means 0.855.
+The error was the bench's. It moved d 5 ns after the clock edge, but at
+1.62 V phi2e falls 7.1 ns after it, so the DAC connected the next bit's
+reference for the last 1.2 ns of the previous transfer and took 0.22 V
+(0.28 of full scale) off i1 in what should have been the hold phase. The
+bench now moves d a quarter period into phi1, while both DAC switches are
+off. Its reset also shorted Ci1, which left OTA1's inputs at the output
+common mode, 0.3 V above vcmi, for about ten clocks after release; the
+reset now feeds i1 back to the virtual grounds about vcmi through kit
+switches. The default reltol let the floating virtual grounds drift by up
+to 2.5e-4 of the step, so the deck runs at reltol=3e-5. On the extracted
+OTA1 the error is now 2.5e-7 to 9.0e-6 of the step at the four corners, the
+DAC edge lifts the high output by 0.07 V at ss_cold, and neither auxiliary
+amplifier rails.
 
 Whole-circuit run over its time budget
 --------------------------------------

@@ -70,7 +70,7 @@ wire loads.
      - medium
      - Current sources and cascodes sized for a Vdsat near 0.12 V at ss_hot,
        set points 0.2 V and vdd - 0.25 V, and an 80 uA tail for slew.
-     - ``make review-r6``: int1_step at tt, ss_hot and ss_cold, from i1 near
+     - ``make review-r6``: int1_step at tt, ss_hot, ss_cold and ff_cold, from i1 near
        the largest swing with the largest opposite step, settling error at
        the end of phi2 under 1e-4 of the step.
    * - R7
@@ -129,11 +129,12 @@ R1 and R7
    stand in signoff/pending with the model.
 
 R2 (``make review-r2``)
-   Worst Vds - Vdsat of OTA1: 59 mV at tt (the NMOS-cascode auxiliary
-   amplifier's sinks) and 74 mV at ss_cold (the main sinks). OTA2: 71 mV at
-   tt and 106 mV at ss_cold. ota1_ac at ss_cold with the input common mode
-   at 0.39 V and 0.59 V: 103.7 and 103.9 dB of DC gain, 86.1 and 86.2 degrees
-   of phase margin. Met.
+   Worst Vds - Vdsat of OTA1: 94 mV at tt (the NMOS-cascode auxiliary
+   amplifier's top devices) and 118 mV at ss_cold (the PMOS-cascode
+   auxiliary amplifier's sinks), on the schematic. OTA2: 71 mV at tt and
+   106 mV at ss_cold. ota1_ac at ss_cold on the extracted OTA1 with the
+   input common mode at 0.37 V and 0.57 V: 111.8 and 112.4 dB of DC gain,
+   83.0 and 83.3 degrees of phase margin. Met.
 
 R3 (``make review-r3``)
    Charge delivered by Cs1 into a held virtual ground at 0.53, 0.81 and
@@ -155,12 +156,13 @@ R5 (``make review-r5``)
    node by 4.8 mV in the last 10 ns before phi1e falls. Met.
 
 R6 (``make review-r6``)
-   int1_step settling error at the end of phi2: 7.6e-6 (up) and 2.1e-5
-   (down) at tt; 1.2e-2 and 1.3e-2 at ss_hot; 4.4e-3 and 2.0e-2 at ss_cold,
-   each against 1e-4. Not met at the slow corners: with the largest opposite
-   step from near full swing (1.11 of full scale at the slow corners against
-   0.86 at tt) OTA1 does not recover within phi2. Open, listed in
-   signoff/pending.
+   int1_step on the extracted OTA1, from i1 = +-0.75 of full scale (0.752
+   to 0.757 as measured) with the largest opposite step (0.857 to 0.864 of
+   full scale): settling error at the end of phi2 of 4.3e-6 (up) and
+   2.0e-6 (down) at tt, 1.8e-6 and 2.5e-6 at ss_hot, 9.0e-6 and 3.1e-6 at
+   ss_cold, and 2.5e-7 and 1.9e-6 at ff_cold. Met (under 1e-4). The 1.11 of
+   full scale and the 1.2e-2 and 2.0e-2 recorded before came from the
+   bench's d timing at 1.62 V (see the design notes).
 
 R8 (``make review-r8``)
    Worst on-resistance over 0.4 to 1.25 V: tgate_in 2.8 kOhm, tgate_mid
