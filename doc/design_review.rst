@@ -149,11 +149,13 @@ R4 (``make review-r4``)
    -0.0003 dB with an inductor ten times larger. Met (5 mV or less).
 
 R5 (``make review-r5``)
-   OTA1 at tt: boosting loops 64.5 degrees (PMOS) and 75.8 degrees (NMOS),
-   main CMFB 86.3 degrees, hold phase 64.4 degrees. OTA2 at tt: 89.0 degrees
+   OTA1 at tt on its extracted layout: boosting loops 59.1 degrees (PMOS)
+   and 70.7 degrees (NMOS), the auxiliary amplifiers' CMFB loops 73.8 and
+   79.1 degrees, main CMFB 93.4 degrees; in the hold phase the worst loop
+   has 58.8 degrees and the main loop 69.3 degrees. OTA2 at tt: 89.0 degrees
    integrating, 85.3 degrees in the hold phase. The int1_step transient at
-   tt moves the C1 tap by 0.29 mV, the C2 tap by 0.17 mV and the summing
-   node by 4.8 mV in the last 10 ns before phi1e falls. Met.
+   tt moves the C1 tap by 0.005 mV, the C2 tap by 0.020 mV and the summing
+   node by 0.025 mV in the last 10 ns before phi1e falls. Met.
 
 R6 (``make review-r6``)
    int1_step on the extracted OTA1, from i1 = +-0.75 of full scale (0.752
