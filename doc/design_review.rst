@@ -6,8 +6,7 @@ working concrete cases by hand calculation, the SKY130 model cards and
 behavioural runs of the loop equations. A second review of the plan added the
 decimator case R9. The table keeps each failing case, its severity, the fix
 taken into the design and the test or run that covers it. The recorded
-results follow the table, each from the schematic netlists with estimated
-wire loads.
+results follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +119,13 @@ wire loads.
 Recorded results
 ----------------
 
-Each result below comes from the schematic netlists with estimated wire
-loads, from the make target that the table names, as run on the design that
-this manual describes. None comes from a layout or from the model.
+Each result below comes from the make target that the table names, as run
+on the design that this manual describes. OTA1 is simulated from its
+extracted layout wherever a bench takes the netlists that signoff lists,
+and from its schematic, which carries no wire loads, in ota1_vds and
+ota1_psrr; each entry says which. The
+other blocks are schematics with estimated wire loads. None comes from the
+model.
 
 R1 and R7
    Open. Both are judged by the Python model, which is not built yet; they
@@ -179,10 +182,10 @@ R9
    decimator's description and the case stands in signoff/pending.
 
 R10 (``make review-r10``)
-   OTA1 input-referred noise from 10 Hz to 40 kHz: 12.5 uV at tt, 11.6 uV
-   at ss_cold, 12.8 uV at ss_hot and 11.8 uV at ff_cold, with 125 to
-   135 nV/rtHz at 1 kHz and a white floor of 14 to 21 nV/rtHz. Met (15 uV
-   or less), on the schematic without wire loads.
+   OTA1 input-referred noise from 10 Hz to 40 kHz on its extracted layout:
+   12.7 uV at tt, 11.9 uV at ss_cold, 13.0 uV at ss_hot and 11.9 uV at
+   ff_cold, with 128 to 138 nV/rtHz at 1 kHz and a white floor of 14 to
+   22 nV/rtHz. Met (15 uV or less). The schematic gave 11.6 to 12.8 uV.
 
 R11 (``make review-r11``)
    ota1_psrr over 30 samples at tt: worst 67.9 dB from vdd and 67.9 dB from
