@@ -1,113 +1,195 @@
-comparator: offset by a slow differential ramp, and decision time at 1 mV overdrive
+comparator: offset by a slow ramp, and decision time at 1 mV overdrive, at the loop's own clock timing
 
-.param period=195.3125n
-.param ramp_clocks=200
-.param ramp_start={3*period}
+.param period=195.3125n start=20n
+.param ramp_clocks=75
+.param ramp_start={start + 3*period}
 .param ramp_stop={ramp_start + ramp_clocks*period}
-.param ramp_span=20m
+.param ramp_span=15m
+.include ../circuits/modulator.spice
 
-* supply and common mode
+* supplies, the comparator on its own source for its current
 vsup vdd 0 {vdd}
+vcmp vdd_cmp 0 {vdd}
 vvcm vcm_source 0 {vdd/2}
 rvcm vcm_source vcm 100
 
-* clocks: latch rises as phi1e falls and falls as phi2e falls
-vlatch latch_source 0 pulse(0 {vdd} 94.5n 1n 1n 96n {period})
-vphi2e phi2e_source 0 pulse(0 {vdd} 100n 1n 1n 90.5n {period})
-vphi2en phi2e_n_source 0 pulse({vdd} 0 100n 1n 1n 90.5n {period})
-rlatch latch_source latch 100
-rphi2e phi2e_source phi2e 100
-rphi2en phi2e_n_source phi2e_n 100
+* 5.12 MHz clock into the loop's own clock generator; phi1 is clk high, latch rises
+* about 4.5 ns after clk falls
+vclk clk_source 0 pulse(0 {vdd} {start} 1n 1n {period/2 - 1n} {period})
+rclk clk_source clk 100
+xclk clk d phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n latch dacp dacp_n dacn dacn_n vdd 0 clkgen
 
-* differential drive: a ramp for the offset, then a square of 1 mV about the offset
+* gate loads of the loop's other switches, so that the clock edges keep the loop's timing
+xload_phi1_a vcm load_phi1_a phi1 phi1_n vdd 0 tgate_in
+xload_phi1_b vcm load_phi1_b phi1 phi1_n vdd 0 tgate_in
+xload_phi1_c vcm load_phi1_c phi1 phi1_n vdd 0 tgate_mid
+xload_phi1_d vcm load_phi1_d phi1 phi1_n vdd 0 tgate_mid
+xload_phi1_e vcm load_phi1_e phi1 phi1_n vdd 0 tgate_mid
+xload_phi1_f vcm load_phi1_f phi1 phi1_n vdd 0 tgate_mid
+xload_phi2_a vcm load_phi2_a phi2 phi2_n vdd 0 tgate_mid
+xload_phi2_b vcm load_phi2_b phi2 phi2_n vdd 0 tgate_mid
+xload_phi2_c vcm load_phi2_c phi2 phi2_n vdd 0 tgate_mid
+xload_phi2_d vcm load_phi2_d phi2 phi2_n vdd 0 tgate_mid
+xload_phi1e_a vcm load_phi1e_a phi1e phi1e_n vdd 0 tgate_n
+xload_phi1e_b vcm load_phi1e_b phi1e phi1e_n vdd 0 tgate_n
+xload_phi1e_c vcm load_phi1e_c phi1e phi1e_n vdd 0 tgate_ns
+xload_phi1e_d vcm load_phi1e_d phi1e phi1e_n vdd 0 tgate_ns
+xload_phi1e_e vcm load_phi1e_e phi1e phi1e_n vdd 0 tgate_ns
+xload_phi1e_f vcm load_phi1e_f phi1e phi1e_n vdd 0 tgate_ns
+xload_phi2e_a vcm load_phi2e_a phi2e phi2e_n vdd 0 tgate_n
+xload_phi2e_b vcm load_phi2e_b phi2e phi2e_n vdd 0 tgate_n
+xload_phi2e_c vcm load_phi2e_c phi2e phi2e_n vdd 0 tgate_ns
+xload_phi2e_d vcm load_phi2e_d phi2e phi2e_n vdd 0 tgate_ns
+xload_phi2e_e vcm load_phi2e_e phi2e phi2e_n vdd 0 tgate_ns
+xload_phi2e_f vcm load_phi2e_f phi2e phi2e_n vdd 0 tgate_ns
+xload_dacp_a vcm load_dacp_a dacp dacp_n vdd 0 tgate_in
+xload_dacp_b vcm load_dacp_b dacp dacp_n vdd 0 tgate_in
+xload_dacn_a vcm load_dacn_a dacn dacn_n vdd 0 tgate_in
+xload_dacn_b vcm load_dacn_b dacn dacn_n vdd 0 tgate_in
+
+* differential drive, changed in mid phi2: a ramp for the offset, then a square of 1 mV
+* about the offset
 vramp ramp 0 pwl(0 {-ramp_span} {ramp_start} {-ramp_span} {ramp_stop} {ramp_span})
-vsquare square 0 pulse(-1 1 150n 1n 1n {period - 1n} {2*period})
+vsquare square 0 pulse(-1 1 {start + 150n} 1n 1n {period - 1n} {2*period})
 vramp_gain ramp_gain 0 dc 1
 vsquare_gain square_gain 0 dc 0
 vcentre centre 0 dc 0
-bdrive drive 0 v = v(ramp)*v(ramp_gain) + v(square)*v(square_gain) + v(centre)
+bdrive drive 0 v = v(ramp)*v(ramp_gain) + v(square)*v(square_gain) + v(centre) + v(level)*v(level_trim) + v(common_trim)
+vlevel_trim level_trim 0 dc 0
+vcommon_trim common_trim 0 dc 0
 
-* the source plates sit at vcm in phi2 and carry x, i1 and i2 in phi1
-vplate plate 0 pulse(0 1 1n 1n 1n 94n {period})
-bsource_p source_p 0 v = {vdd/2} + v(plate)*v(drive)/2
-bsource_n source_n 0 v = {vdd/2} - v(plate)*v(drive)/2
+* plate levels as in the loop, x at 0.2 V and i1 at +0.3 V for the first five decisions,
+* then -0.3 V, with i2 cancelling them at the summing node; off during the ramp
+vlevel level 0 pwl(0 1 {start + 150n + 4*period} 1 {start + 151n + 4*period} -1)
+vlevel_gain level_gain 0 dc 0
+bx_p source_xp 0 v = {vdd/2} + (v(drive) + 0.2*v(level_gain))/2
+bx_n source_xn 0 v = {vdd/2} - (v(drive) + 0.2*v(level_gain))/2
+bi1_p source_i1p 0 v = {vdd/2} + (v(drive) + 0.3*v(level)*v(level_gain))/2
+bi1_n source_i1n 0 v = {vdd/2} - (v(drive) + 0.3*v(level)*v(level_gain))/2
+bi2_p source_i2p 0 v = {vdd/2} + (v(drive) - (0.01 + 0.045*v(level))*v(level_gain))/2
+bi2_n source_i2n 0 v = {vdd/2} - (v(drive) - (0.01 + 0.045*v(level))*v(level_gain))/2
 
-* summing network per side: Cx 10 fF, C1 30 fF, C2 200 fF
-rxp source_p x_p 1k
-r1p source_p i1_p 500
-r2p source_p i2_p 500
-rxn source_n x_n 1k
-r1n source_n i1_n 500
-r2n source_n i2_n 500
-xcxp sum_p x_p sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
-xc1p sum_p i1_p sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1 m=1
-xc2p sum_p i2_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-xcxn sum_n x_n sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
-xc1n sum_n i1_n sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1 m=1
-xc2n sum_n i2_n sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-cwire_p sum_p 0 5f
-cwire_n sum_n 0 5f
+* input through the bench impedance, integrator outputs with their load
+rx_p source_xp xp 200
+rx_n source_xn xn 200
+ri1_p source_i1p i1p 100
+ri1_n source_i1n i1n 100
+ri2_p source_i2p i2p 100
+ri2_n source_i2n i2n 100
+ci1_p i1p 0 1p
+ci1_n i1n 0 1p
+ci2_p i2p 0 1p
+ci2_n i2n 0 1p
 
-* summing node reset to vcm in phi2
-xrn_p sum_p phi2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp_p sum_p phi2e_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn_n sum_n phi2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp_n sum_n phi2e_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsum xp xn i1p i1n i2p i2n vcm sump sumn phi1 phi1_n phi2 phi2_n phi2e phi2e_n vdd 0 summer
+xdut sump sumn latch d d_n vdd_cmp 0 comparator
 
-xdut sum_p sum_n latch d d_n vdd 0 comparator
-
-* next stage: a gate input on each output
-xload_n_d load_d d 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_p_d load_d d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_n_dn load_dn d_n 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_p_dn load_dn d_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cload_d d 0 5f
-cload_dn d_n 0 5f
-
-* the default reltol leaves enough charge error on the floating summing nodes to flip decisions near 20 mV
+* the default reltol steps across the latch's regeneration and leaves charge error on the
+* floating summing nodes, and both flip decisions
 .option reltol=1e-4
 
 .control
 set num_threads=1
-save vdd latch d d_n sum_p sum_n drive i(vsup)
+save vdd latch d sump sumn drive phi2e i(vcmp)
 
-* offset from the ramp
-tran 0.1n 40u 0 1n
+* offset from the ramp, plates at equal levels, halfway between the last two clocks
+tran 0.1n 15.4u 0 2n
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 let ramp_begin = 3*195.3125n
 meas tran flip when v(d)=$&half rise=1 from=$&ramp_begin
-let clocks = floor((flip - 95n)/195.3125n)
-let decision = 95n + clocks*195.3125n - 1n
-let difference = v(sum_p)-v(sum_n)
-let earlier = decision - 20*195.3125n
-meas tran input find difference at=$&decision
-meas tran source find v(drive) at=$&decision
+let search = flip - 10n
+meas tran edge when v(latch)=$&half rise=1 from=$&search
+let decision = edge - 0.1n
+let previous = decision - 195.3125n
+let earlier = decision - 10*195.3125n
+let difference = v(sump) - v(sumn)
+meas tran input_after find difference at=$&decision
+meas tran input_before find difference at=$&previous
+meas tran source_after find v(drive) at=$&decision
+meas tran source_before find v(drive) at=$&previous
+let input = (input_after + input_before)/2
+let source = (source_after + source_before)/2
 meas tran input_earlier find difference at=$&earlier
 meas tran source_earlier find v(drive) at=$&earlier
 let offset_mv = 1000*input
 let network_gain = (input - input_earlier)/(source - source_earlier)
 print offset_mv network_gain
-let centre = source
+set gain = $&network_gain
+set centre = $&source
+set offset = $&input
 
-* decisions at 1 mV either side of the offset
+* plate levels on, drive at the offset: what the levels leave at the summing node
 alter vramp_gain dc = 0
-let square_gain = 1m/network_gain
-alter vsquare_gain dc = $&square_gain
-alter vcentre dc = $&centre
-tran 0.02n 1.96u 0 0.2n
+alter vlevel_gain dc = 1
+alter vcentre dc = $centre
+tran 0.05n 2.2u 0 0.5n
 meas tran supply find v(vdd) at=10n
+let half = supply/2
+let difference = v(sump) - v(sumn)
+meas tran edge_plus when v(latch)=$&half rise=4
+meas tran edge_minus when v(latch)=$&half rise=8
+let at_plus = edge_plus - 0.1n
+let at_minus = edge_minus - 0.1n
+meas tran rest_plus find difference at=$&at_plus
+meas tran rest_minus find difference at=$&at_minus
+let level_trim = -(rest_plus - rest_minus)/(2*($gain))
+let common_trim = -(rest_plus + rest_minus - 2*($offset))/(2*($gain))
+alter vlevel_trim dc = $&level_trim
+alter vcommon_trim dc = $&common_trim
+
+* decisions at 1 mV either side of the offset, clocks 3 to 10
+let square_gain = 1m/($gain)
+alter vsquare_gain dc = $&square_gain
+tran 0.02n 2.2u 0 0.2n
+meas tran supply find v(vdd) at=10n
+let half = supply/2
 let high = 0.9*supply
 let low = 0.1*supply
-meas tran d_rise when v(d)=$&high rise=3
-meas tran d_fall when v(d)=$&low fall=3
-let edge_rise = 95n + floor((d_rise - 95n)/195.3125n)*195.3125n
-let edge_fall = 95n + floor((d_fall - 95n)/195.3125n)*195.3125n
-let delay_ns = 1e9*max(d_rise - edge_rise, d_fall - edge_fall)
-print delay_ns
+let difference = v(sump) - v(sumn)
+let decision_time_loop_ns = 0
+let reset_margin_ns = 100
+let overdrive_mv = 100
+let wrong_decisions = 0
+let measured = 0
+meas tran edge when v(latch)=$&half rise=2
+let after = edge + 20n
+meas tran held find v(d) at=$&after
+let previous = held
+foreach clock 3 4 5 6 7 8 9 10
+  meas tran edge when v(latch)=$&half rise=$clock
+  let before = edge - 0.1n
+  let after = edge + 20n
+  meas tran sample find difference at=$&before
+  meas tran held find v(d) at=$&after
+  meas tran reset when v(phi2e)=$&half rise=1 from=$&edge
+  let excess = sample - ($offset)
+  let overdrive_mv = min(overdrive_mv, 1000*abs(excess))
+  let mismatch = abs((excess gt 0) - (held gt half))
+  let toggled = abs((held gt half) - (previous gt half))
+  let previous = held
+  if mismatch gt 0.5
+    let wrong_decisions = wrong_decisions + 1
+  end
+  if toggled gt 0.5
+    let measured = measured + 1
+    if held gt half
+      meas tran output when v(d)=$&high rise=1 from=$&edge
+    else
+      meas tran output when v(d)=$&low fall=1 from=$&edge
+    end
+    let decision_time_loop_ns = max(decision_time_loop_ns, 1e9*(output - edge))
+    let reset_margin_ns = min(reset_margin_ns, 1e9*(reset - output))
+  end
+end
+print overdrive_mv wrong_decisions
+* no figure where no clock toggled d
+if measured gt 0
+  print decision_time_loop_ns reset_margin_ns
+end
 
-* average supply current, which includes the reset switches and the gate loads
-meas tran supply_current avg i(vsup) from=390.625n to=1.953125u
+* average current of the comparator alone, preamplifier included
+meas tran supply_current avg i(vcmp) from=390.625n to=2.1u
 let supply_current_ua = -1e6*supply_current
 print supply_current_ua
 .endc

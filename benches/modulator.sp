@@ -9,7 +9,8 @@ bendsm modulator, 0.2 V differential dc input, from a supply ramp
 .save v(d) v(sup) i(vsup) v(xmod.i1p) v(xmod.i1n) v(xmod.i2p) v(xmod.i2n)
 .save i(vrp0) i(vrn0) i(vcm0) v(rp0) v(rn0) v(cm0)
 .csparam period={period} start={start} skip={skip} clocks={clocks}
-.tran 2n {tstop}
+* the step may grow past the print step, to 10 ns, between clock edges
+.tran 2n {tstop} 0 10n
 
 .control
 run

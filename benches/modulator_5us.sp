@@ -6,7 +6,8 @@ bendsm modulator, 5 us from the supply ramp, for the simulation time
 .include benches/modulator_fixture.sp
 
 .save v(d)
-.tran 2n 5u
+* the step may grow past the print step, to 10 ns, between clock edges
+.tran 2n 5u 0 10n
 
 .control
 run

@@ -23,5 +23,6 @@ rclk clk0 clk 100
 xmod xp xn vrefp vrefn vcm iref clk d vdd 0 modulator
 
 * the latch's regeneration starts from a few millivolts on nodes near vdd, so the default
-* tolerance and trapezoidal ringing flip decisions; Gear with reltol=1e-4 keeps them
-.options method=gear reltol=1e-4
+* tolerance steps across it and trapezoidal ringing flips decisions; Gear with reltol=3e-4
+* keeps every decision with the summing node (1e-3 does not), and KLU cuts the solve time
+.options method=gear reltol=3e-4 klu

@@ -11,13 +11,24 @@ PORTS = [
 SIDES = ("p", "n")
 OTHER = {"p": "n", "n": "p"}
 
-cell = Cell("comparator", PORTS, note="strongarm latch with a nor sr latch")
+cell = Cell("comparator", PORTS, note="static preamplifier, strongarm latch and a nor sr latch")
 
-# tail and input pair
-cell.fet("m_tail", N, 8, 0.15, "tail", "clk", "vss", "vss", "strong enough to keep the pair fast", nf=4)
+# preamplifier, always on
+# its gate charge never changes with clk, so the latch's kickback stays off the floating
+# summing nodes; without it the common-mode kick, settled through switches at unequal
+# levels, left a differential error of several millivolts while the latch was deciding
 for side in SIDES:
-    cell.fet(f"m_in_{side}", NL, 16, 0.5, f"x{side}", f"in{side}", "tail", "vss",
-             "lvt for overdrive at vcm 0.81 V, area for offset", nf=4)
+    cell.fet(f"m_pre_{side}", NL, 16, 0.5, f"pre_{OTHER[side]}", f"in{side}", "pre_tail", "vss",
+             "lvt for headroom at vcm 0.81 V, area for offset", nf=4)
+    cell.res(f"r_load_{side}", 300, "vdd", f"pre_{side}", "vss",
+             "310 kohm, 0.26 V drop at 0.85 uA, gain about 6, output near vdd for the latch pair")
+cell.res("r_pre_tail", 240, "pre_tail", "vss", "vss", "1.7 uA from the input common mode, no bias line needed")
+
+# latch tail and input pair
+cell.fet("m_tail", N, 2, 0.15, "tail", "clk", "vss", "vss", "enough for 0.6 ns at 1 mV")
+for side in SIDES:
+    cell.fet(f"m_in_{side}", NL, 4, 0.3, f"x{side}", f"pre_{side}", "tail", "vss",
+             "small, so its channel charge moves the preamplifier outputs little; its offset is divided by the gain")
 
 # cross-coupled pair
 for side in SIDES:
@@ -46,6 +57,7 @@ for out, reset, other in (("d", "bn", "d_n"), ("d_n", "bp", "d")):
 
 # estimated wire loads
 for side in SIDES:
+    cell.wire(f"c_wire_pre_{side}", f"pre_{side}", "2f", "preamplifier output")
     cell.wire(f"c_wire_o{side}", f"o{side}", "2f", "latch node")
     cell.wire(f"c_wire_x{side}", f"x{side}", "1f", "input pair drain")
     cell.wire(f"c_wire_in{side}", f"in{side}", "2f", "input routing")

@@ -30,7 +30,7 @@ Block diagram
 
 | Block | Contents |
 |---|---|
-| ota1 | folded cascode, pfet_01v8_lvt input pair, 80 uA tail, two auxiliary amplifiers with their own continuous-time CMFB, switched-capacitor CMFB |
+| ota1 | folded cascode, pfet_01v8_lvt input pair, 80 uA tail, 5 um sinks and 2 um top sources on local references for flicker noise, two auxiliary amplifiers with their own continuous-time CMFB, switched-capacitor CMFB; drawn in Magic |
 | ota2 | plain folded cascode, 30 uA tail, switched-capacitor CMFB |
 | comparator | StrongARM latch with a NOR SR latch |
 | bias | cascode bias generator from the 10 uA bench current, and the OTA input common mode vcmi of about 0.5 V |
@@ -41,6 +41,25 @@ Leaf cells are xschem schematics in circuits/, each typed out by the script
 of the same name, which gives the reason for every size. The top level,
 circuits/modulator.spice, is hand-written SPICE with the cap_mim_m3_1
 capacitors and estimated bottom-plate and wire loads.
+
+OTA1 layout
+-----------
+
+OTA1 is drawn by layout/ota1.tcl, a Magic script that places the kit's own
+device generators in rows from a table of the schematic's devices and wires
+each row through a metal2 channel beneath it, with metal4 spines at the
+right. The input pair is common-centroid (ABBAABBA) with dummies at both
+ends; the sinks and the top sources are interdigitated the same way with
+dummies; each auxiliary amplifier's pair sits side by side between dummies.
+Every device has its own guard ring, and the CMFB, load and compensation
+MIMs form one row. The cell measures 178 um by 179 um (31,917 um2).
+`make layout` writes build/layout/ota1.gds, runs Magic's C-only extraction
+through `signoff extract` and merges the parallel fingers of that netlist
+into one device each, which halves the simulation time with the same
+figures (see the design notes); both configurations simulate the merged
+netlist, which signoff matches against the schematic.
+
+![OTA1 layout, metal and MIM layers](doc/ota1_layout.png)
 
 Results
 -------
