@@ -29,8 +29,9 @@ for side in SIDES:
 
 # long sinks mirror a local diode of their own length, since a 1 um reference
 # would not set their current; its noise is common to both sides
-cell.fet("m_long_n_src", P, 8, 1, "vbnl", "vbp", "vdd", "vdd", "p-unit, 5 uA", nf=2)
-cell.fet("m_long_n_diode", N, 5, 5, "vbnl", "vbnl", "vss", "vss", "long n-unit, 5 uA", nf=2)
+cell.fet("m_long_n_src", P, 7.4, 1, "vbnl", "vbp", "vdd", "vdd",
+         "0.93 of a p-unit, 4.6 uA, cancels the sinks' excess that the cmfb would copy into the output", nf=2)
+cell.fet("m_long_n_diode", N, 5, 5, "vbnl", "vbnl", "vss", "vss", "long n-unit", nf=2)
 cell.fet("m_long_p_src", N, 2, 1, "vbpl", "vbn", "vss", "vss", "n-unit, 5 uA")
 cell.fet("m_long_p_diode", P, 16, 2, "vbpl", "vbpl", "vdd", "vdd", "long p-unit, 5 uA", nf=2)
 

@@ -6,7 +6,7 @@ set devices {
     m_in_p                    pfet_01v8_lvt  96   0.5  16  4  fold_n inp tail tail
     m_in_n                    pfet_01v8_lvt  96   0.5  16  4  fold_p inn tail tail
     d_in                      pfet_01v8_lvt  24   0.5  4   2  tail tail tail tail
-    m_long_n_src              pfet_01v8      8    1    2   1  vbnl vbp vdd vdd
+    m_long_n_src              pfet_01v8      7.4  1    2   1  vbnl vbp vdd vdd
     m_long_n_diode            nfet_01v8      5    5    2   1  vbnl vbnl vss vss
     m_long_p_src              nfet_01v8      2    1    1   1  vbpl vbn vss vss
     m_long_p_diode            pfet_01v8      16   2    2   1  vbpl vbpl vdd vdd
