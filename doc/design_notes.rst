@@ -151,6 +151,22 @@ capacitors from the booster's CMFB mirror to the boosted gates grew from
 2.3 to 5 um square to keep their zero on the slower mirror pole. ota1_loops
 gives 57.7 degrees for the worst auxiliary loop at tt, on the schematic.
 
+Output common mode of OTA1 off again with the long sinks
+--------------------------------------------------------
+
+With the sinks on their local 5 um reference, the whole-circuit run at
+ss_cold and ss_hot ended with the integrators' common modes outside the
+20 mV start-up window, and the post-processing stopped there. ota1_ac on the
+extracted OTA1 showed the output common mode 15 mV under vcm at tt, 26 mV
+at ss_cold, 22 mV at ss_hot and 8 mV at ff_cold, so the offset was
+systematic: at their nominal bias the long sinks drew more than the tail
+and top sources delivered, and the switched-capacitor CMFB copied the
+control offset into the output. The p-unit that feeds the local diode is
+now 7.4 um wide instead of 8 um (4.6 uA), which moves the output common
+mode to +3.8, -12.0, -0.5 and +5.6 mV at the four corners on the extracted
+OTA1. At 7.5 um, the first choice, the layout of that device failed LVS
+(vbnl left open), which was not traced further; 7.4 um passes.
+
 Generator cells drawn into one another
 --------------------------------------
 
@@ -217,14 +233,43 @@ OTA1 the error is now 2.5e-7 to 9.0e-6 of the step at the four corners, the
 DAC edge lifts the high output by 0.07 V at ss_cold, and neither auxiliary
 amplifier rails.
 
+Comparator kickback on the floating summing nodes
+-------------------------------------------------
+
+With Gear integration at reltol=1e-4 the whole-circuit run still decided
+against the summing node within 4 mV of zero (10 of the 22 clocks within
+5 mV at tt). A deck with the loop's clock generator and summing network,
+with x at 0.2 V and i1 at +-0.3 V, showed the same at reltol=1e-5 with a
+20 ps step, so the cause is the circuit: when latch rose, the 16/0.5 um
+input pair pulled both floating summing nodes down by 140 to 230 mV in
+0.1 ns, and the plates settled that kick through switches at unequal
+levels, which moved the decision threshold by about +-7 mV. Regeneration
+ended 0.65 ns after latch, 4.5 ns before phi2e, so it played no part. A
+static preamplifier (lvt 16/0.5 um pair, 310 kOhm loads, 1.7 uA) now drives
+a 4/0.3 um latch pair. The kick is 23 mV, and copies of the whole-circuit
+deck that save the summing node show no wrong decision in 231 clocks, the
+smallest difference decided being 0.09 mV on the extracted OTA1. The
+comparator bench, now run at the loop's own clock timing, gives no wrong
+decision at 1 mV either side of the offset, a decision time of 0.62 ns at
+tt (1.02 ns at ss_cold, 0.44 ns at ff_cold) and at least 3.8 ns before
+phi2e resets the summing node. The old comparator gives 3 wrong decisions
+of 8 in the same bench.
+
 Whole-circuit run over its time budget
 --------------------------------------
 
 With the default options the 45 us run took 2.5 minutes at tt and 12
 minutes at ff_cold, where clkgen needed about 11 Newton iterations a point
-below -20 C. Junction areas, the polysilicon resistors, the MIM models and
-the gmin, abstol, itl4 and gear options were each ruled out as the cause
-of that. The Gear integration at reltol=1e-4 that the comparator needs
-brings the run to 11.0 to 15.2 minutes at tt and 14.4 minutes at ff_cold
-on one thread, over the 10-minute budget. Not fixed yet; it stands in
+below -20 C. The Gear integration at reltol=1e-4 that the comparator then
+needed brought it to 11.0 to 15.2 minutes at tt and 14.4 minutes at
+ff_cold on one thread, over the 10-minute budget. Once the preamplifier
+was in, the decisions also held at reltol=3e-4 (at 1e-3 the solver steps
+across the regeneration), so the modulator decks run Gear at reltol=3e-4
+with the KLU solver and a largest step of 10 ns between clock edges. Each
+of the three halves the time by a quarter to a third, and the 45 us run on
+the committed schematics fell from 458 to 562 s to 272 s. In the sign-off
+run on a clean clone (8 shared cores, one thread a run) the 45 us run on
+the extracted OTA1 took 7.3 minutes at tt and ss_cold, 6.4 minutes at
+ss_hot and 11.2 minutes at ff_cold, where clkgen's slow Newton steps
+below -20 C remain, so ff_cold is still over the budget and stands in
 signoff/pending.

@@ -115,6 +115,23 @@ results follow the table.
        folding nodes raised on lvt cascodes.
      - ``make review-r11``: ota1_psrr over 30 fixed seeds at tt, 60 dB or
        more in every sample.
+   * - R12
+     - In the whole-circuit run the comparator's decisions disagree with the
+       summing node within 4 mV of zero, about 0.12 of full scale at the
+       quantizer.
+     - medium
+     - A static preamplifier ahead of the StrongARM latch, so the latch's
+       kickback no longer reaches the floating summing nodes.
+     - The comparator bench at the loop's own clock timing: wrong decisions
+       at 1 mV either side of the offset, decision time and the time left
+       before phi2e resets the summing node.
+   * - R13
+     - The 45 us whole-circuit run takes 11 to 15 minutes on one thread
+       against the plan's 10.
+     - low
+     - Gear at reltol=3e-4 with the KLU solver and a largest step of 10 ns,
+       once the comparator no longer needs reltol=1e-4.
+     - The modulator bench's run time at each corner in the sign-off run.
 
 Recorded results
 ----------------
@@ -183,11 +200,39 @@ R9
 
 R10 (``make review-r10``)
    OTA1 input-referred noise from 10 Hz to 40 kHz on its extracted layout:
-   12.7 uV at tt, 11.9 uV at ss_cold, 13.0 uV at ss_hot and 11.9 uV at
+   12.7 uV at tt, 11.9 uV at ss_cold, 13.0 uV at ss_hot and 12.0 uV at
    ff_cold, with 128 to 138 nV/rtHz at 1 kHz and a white floor of 14 to
    22 nV/rtHz. Met (15 uV or less). The schematic gave 11.6 to 12.8 uV.
 
 R11 (``make review-r11``)
-   ota1_psrr over 30 samples at tt: worst 67.9 dB from vdd and 67.9 dB from
-   vss (sample 10), against 51.5 dB before the repair. Met (60 dB or more),
-   on the schematic without wire loads.
+   ota1_psrr over 30 samples at tt, in the sign-off run on a clean clone:
+   worst 68.3 dB from vdd and 68.3 dB from vss (sample 10), against 51.5 dB
+   before the repair. Met (60 dB or more), on the schematic without wire
+   loads.
+
+R12 (comparator bench)
+   No wrong decision at 1 mV either side of the offset at tt, ss_cold and
+   ff_cold; decision time 0.62, 1.02 and 0.44 ns, and 4.6, 6.7 and 3.8 ns
+   left before phi2e resets the summing node. Copies of the whole-circuit
+   deck that save the summing node: no wrong decision in 231 clocks, against
+   10 of the 22 clocks within 5 mV before the repair. Met.
+
+R13 (modulator bench)
+   In the sign-off run on a clean clone (8 shared cores, one thread a run):
+   7.3 minutes at tt and ss_cold, 6.4 minutes at ss_hot and 11.2 minutes at
+   ff_cold, against 11.0 to 15.2 minutes at tt before. Not met at ff_cold;
+   it stands in signoff/pending.
+
+Crossings (``make crossings``)
+   Each block's shortest bench at ss 1.62 V -40 C with low passives, ff
+   1.62 V 85 C, ff 1.98 V 85 C, and tt with high and with low passives
+   (OTA1 extracted; the comparator at its nominal devices, without the
+   mismatch samples). OTA1: 103.8 to 112.5 dB of DC gain, 61.6 to 86.7 MHz
+   of UGF, 80.9 to 83.5 degrees of phase margin, and 11.8 to 13.5 uV of
+   in-band noise, the most at ff 1.98 V 85 C. OTA2: 88.3 degrees or more of
+   phase margin, 88.8 degrees or more in its CMFB loop and 84.1 degrees or
+   more in the hold phase. Comparator: no wrong decision at 1 mV, decision
+   time 0.47 to 1.06 ns, at least 3.5 ns before phi2e. The bias cell,
+   clkgen and the switch sweep work at each crossing, the worst
+   on-resistance being tgate_mid's 20.1 kOhm at ss 1.62 V -40 C. Every row
+   met; none is listed in signoff/pending.

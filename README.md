@@ -64,34 +64,46 @@ netlist, which signoff matches against the schematic.
 Results
 -------
 
-Every figure below is from the schematic netlists with estimated wire loads,
-from the sign-off run that CI makes (`signoff run signoff/bendsm.toml`),
-unless the row says otherwise. No block is laid out yet, so there is no
-extracted figure, and the Python model is not built yet.
+Every figure below comes from the sign-off run that CI makes on a clean
+clone (`signoff run` on signoff/bendsm.toml and signoff/ota1.toml), run on
+commit 54be693: SIGNOFF OPEN for bendsm, with only what signoff/pending
+lists open, and SIGNOFF PASS for ota1. OTA1 is simulated from its
+extracted layout (Magic, C only, fingers merged) in every bench that takes the netlists that signoff lists; the
+rows marked schematic use OTA1's schematic, which has no wire loads, and the
+other blocks are schematics with estimated wire loads. The Python model is
+not built yet.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typical: weighted-mean error at a quarter of full scale | at most 1% of full scale | 0.0099% | tt | schematic |
-| function_corners: the same at every corner | at most 1% | 0.030% | ff_cold | schematic |
-| startup: both integrator common modes within 20 mV | at most 5 us | 4.3 us | ss_cold, ss_hot | schematic |
-| power, bias current included | at most 1500 uW | 623 uW | tt | schematic |
-| ota1_dc_gain (and ota1_dc_gain_schematic) | at least 80 dB | 98.7 dB | ss_hot | schematic |
-| ota1_dc_gain_stretch (stretch) | at least 90 dB | 98.7 dB | ss_hot | schematic |
-| ota1_ugf | at least 30 MHz | 54.4 MHz | ss_hot | schematic |
-| ota1_phase_margin | at least 60 deg | 85.4 deg | ff_cold | schematic |
-| ota1_aux_loops | at least 45 deg | 62.5 deg | ff_cold | schematic |
-| ota1_cmfb_loop | at least 45 deg | 85.9 deg | ff_cold | schematic |
-| ota1_hold_stability | at least 45 deg | 62.4 deg | ff_cold | schematic |
-| ota1_psrr_vdd, worst of 30 mismatch samples | at least 60 dB | 51.6 dB, not met | tt, sample 2 | schematic |
-| ota1_psrr_vss, worst of 30 mismatch samples | at least 60 dB | 51.5 dB, not met | tt, sample 2 | schematic |
+| function_typical: weighted-mean error at a quarter of full scale | at most 1% of full scale | 0.0099% | tt | transistors, OTA1 extracted |
+| function_corners: the same at every corner | at most 1% | 0.030% | ff_cold | transistors, OTA1 extracted |
+| startup: both integrator common modes within 20 mV | at most 5 us | 4.69 us | ff_cold | transistors, OTA1 extracted |
+| power, bias current included | at most 1500 uW | 660 uW | tt | transistors, OTA1 extracted |
+| ota1_dc_gain | at least 80 dB | 107.9 dB | ss_hot | extracted |
+| ota1_dc_gain_extracted (OTA1 configuration) | at least 80 dB | 107.9 dB | ss_hot | extracted |
+| ota1_dc_gain_schematic | at least 80 dB | 108.1 dB | ss_hot | schematic |
+| ota1_dc_gain_stretch (stretch) | at least 90 dB | 107.9 dB | ss_hot | extracted |
+| ota1_ugf | at least 30 MHz | 61.2 MHz | ss_hot | extracted |
+| ota1_phase_margin | at least 60 deg | 82.4 deg | ss_hot | extracted |
+| ota1_aux_loops | at least 45 deg | 57.2 deg | ff_cold | extracted |
+| ota1_cmfb_loop | at least 45 deg | 93.3 deg | ss_hot | extracted |
+| ota1_hold_stability | at least 45 deg | 57.0 deg | ff_cold | extracted |
+| ota1_psrr_vdd, worst of 30 mismatch samples | at least 60 dB | 68.3 dB | tt, sample 10 | schematic |
+| ota1_psrr_vss, worst of 30 mismatch samples | at least 60 dB | 68.3 dB | tt, sample 10 | schematic |
+| ota1_inband_noise (the project's row), 10 Hz to 40 kHz | at most 15 uV | 13.0 uV | ss_hot | extracted, .noise estimate |
 | ota2_phase_margin | at least 60 deg | 87.9 deg | ff_cold | schematic |
 | ota2_cmfb_loop | at least 45 deg | 88.2 deg | ff_cold | schematic |
 | ota2_hold_stability | at least 45 deg | 84.7 deg | ff_cold | schematic |
-| comparator_offset (stretch, no limit), 30 mismatch samples | none | -5.5 to +5.7 mV | tt | schematic |
+| comparator_offset (stretch, no limit), 30 mismatch samples | none | -6.1 to +5.1 mV | tt | schematic |
+| OTA1 layout: DRC (KLayout and Magic), LVS | zero errors, match | clean, match; 31,917 um2, 2.1 pF of wiring | | layout |
 | model_sndr, model_agreement, decimator rows | | not built yet | | |
 
-The planted circuit fault (the NMOS-cascode auxiliary amplifier's inputs
-swapped in OTA1) is caught by ota1_dc_gain in the same run.
+The planted layout fault (one half of the input pair drawn onto the other
+folding node) is caught by LVS in the OTA1 configuration. The planted
+circuit fault (the NMOS booster's inputs swapped, in the schematic and the
+layout alike) is not caught on the extracted OTA1: the gain row falls to
+about 20 dB at three corners, but at tt the gain bench gives no value
+instead of a failing one, which signoff/pending lists.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which
 CI prints.
@@ -101,35 +113,37 @@ Use
 
 The project needs the `signoff` command on the PATH (its verdict is the
 project's sign-off, and only `SIGNOFF PASS` is signed off), ngspice, xschem,
-the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy.
+Magic, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy.
 On a fresh machine these two commands do all the set-up and run:
 
     make modulator    # the whole modulator at tt: weighted mean, error, start-up and power
     make test         # the project's tests, then signoff run on each configuration
 
 `make modulator` builds the netlists from the schematics and runs the
-modulator bench at the typical corner. `make test` runs the unit tests,
+modulator bench at the typical corner. `make test` also draws and extracts
+OTA1 (`make layout`), runs the unit tests,
 checks that every schematic is what its script types out, and runs
 `signoff run` whole on each configuration in signoff/, then prints
 signoff/pending. CI runs `.ci/run`, which installs what the tests use and
 calls `make test`.
 
 The whole-circuit bench simulates 230 clocks (45 us) with Gear integration
-at reltol=1e-4, which the comparator's decisions need (see the design
-notes). Before the bench was written, 5 us of the whole circuit at ss_cold
-took 13 to 17 s of analysis with the default options; with the bench's
-options `make cpu-time` now reports 73 s. The full 45 us run (`signoff sim
-signoff/bendsm.toml modulator`, schematic) takes 11.0 minutes at tt and
-14.4 minutes at ff_cold on one thread with the two side by side, and
-15.2 minutes at tt alone in a later run on this machine, over the
-architecture's budget of 10 minutes; this stands in
-signoff/pending. `make modulator` therefore takes eleven to fifteen
-minutes, and the whole sign-off run fifteen to twenty minutes on 8 cores.
+at reltol=3e-4 and the KLU solver, which keep every comparator decision
+with the summing node once the comparator has its preamplifier (see the
+design notes). In the sign-off run on 8 shared cores, one thread each, the 45 us run took
+7.3 minutes at tt and ss_cold, 6.4 minutes at ss_hot and 11.2 minutes at
+ff_cold, so ff_cold is still over the architecture's budget of 10 minutes
+and the budget stands in signoff/pending; at tt alone it took 4.8 minutes.
+`make modulator` therefore takes five to eight minutes, and the whole CI
+run 16 minutes on 8 cores.
 
 Design review runs are make targets (`make review`, or `review-r2` to
-`review-r8` one at a time), and their results are recorded in
-the Design review manual, section Recorded results. `make cpu-time` repeats the 5 us whole-circuit run at
-ss_cold.
+`review-r11` one at a time), and their results are recorded in the Design
+review manual, section Recorded results. `make crossings` runs each block's
+shortest bench at the crossings of the supply, temperature and passive
+ranges, recorded in the same manual. `make cpu-time` repeats the 5 us
+whole-circuit run at ss_cold, and `make doc/ota1_layout.png` redraws the
+layout picture.
 
 Documents
 ---------
