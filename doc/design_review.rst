@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand calculation, the SKY130 model cards and
 behavioural runs of the loop equations. A second review of the plan added the
-decimator case R9. The table keeps each failing case, its severity, the fix
-taken into the design and the test or run that covers it. The recorded
-results follow the table.
+decimator case R9, and a review of the built schematics added R10 to R13. The
+table keeps each failing case, its severity, the fix taken into the design and
+the test or run that covers it. The recorded results follow the table.
 
 .. list-table::
    :header-rows: 1
