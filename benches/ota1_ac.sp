@@ -76,11 +76,22 @@ ac dec 20 1 10g
 let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
 let tv = -(v(vgp) - v(vgn))/(v(inp) - v(inn))
 let gain_mag = abs(gain)
-meas ac ugf when gain_mag=1 fall=1
+let bode_db = db(gain)
+let bode_phase = 180/pi*cph(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_bode.txt bode_db bode_phase
 let dc_gain_db = db(gain[0])
-let ugf_mhz = ugf/1e6
 set dc_gain_db = $&dc_gain_db
-set ugf_mhz = $&ugf_mhz
+
+* a broken amplifier may never cross unity, and then has no ugf or phase margin to print
+let gain_crosses = (gain_mag[0] gt 1) and (vecmin(gain_mag) lt 1)
+set gain_crosses = $&gain_crosses
+if $gain_crosses
+  meas ac ugf when gain_mag=1 fall=1
+  let ugf_mhz = ugf/1e6
+  set ugf_mhz = $&ugf_mhz
+end
 set first = $curplot
 
 alter vtp acmag = 0
@@ -95,12 +106,16 @@ let beta = loop/{$first}.gain
 meas ac beta_1meg find beta at=1meg
 let loop_mag = abs(loop)
 let loop_phase = 180/pi*cph(loop)
-meas ac crossover when loop_mag=1 fall=1
-meas ac crossover_phase find loop_phase at=crossover
-let phase_margin_deg = 180 + crossover_phase
-let crossover_mhz = crossover/1e6
-set phase_margin_deg = $&phase_margin_deg
-set crossover_mhz = $&crossover_mhz
+let loop_crosses = (loop_mag[0] gt 1) and (vecmin(loop_mag) lt 1)
+set loop_crosses = $&loop_crosses
+if $loop_crosses
+  meas ac crossover when loop_mag=1 fall=1
+  meas ac crossover_phase find loop_phase at=crossover
+  let phase_margin_deg = 180 + crossover_phase
+  let crossover_mhz = crossover/1e6
+  set phase_margin_deg = $&phase_margin_deg
+  set crossover_mhz = $&crossover_mhz
+end
 set feedback_factor = $&beta_1meg
 
 alter itp acmag = 0
@@ -115,14 +130,20 @@ let gain10 = (v(outp) - v(outn))/(v(inp) - v(inn))
 let aid_gain_shift_db = db(gain10[0]) - $dc_gain_db
 
 let dc_gain_db = $dc_gain_db
-let ugf_mhz = $ugf_mhz
-let phase_margin_deg = $phase_margin_deg
-let crossover_mhz = $crossover_mhz
 let feedback_factor = $feedback_factor
 let aid_cm_delta_mv = $aid_cm_delta_mv
 let aid_ctrl_delta_mv = $aid_ctrl_delta_mv
 let input_cm = $input_cm_tran
-print dc_gain_db ugf_mhz phase_margin_deg crossover_mhz feedback_factor
+print dc_gain_db feedback_factor
+if $gain_crosses
+  let ugf_mhz = $ugf_mhz
+  print ugf_mhz
+end
+if $loop_crosses
+  let phase_margin_deg = $phase_margin_deg
+  let crossover_mhz = $crossover_mhz
+  print phase_margin_deg crossover_mhz
+end
 print aid_cm_delta_mv aid_ctrl_delta_mv aid_gain_shift_db input_cm
 .endc
 .end
