@@ -124,3 +124,12 @@ clean:
 
 .PHONY: all setup schematics netlists layout modulator test cpu-time crossings review review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 review-r10 review-r11 clean
 .SHELLFLAGS := -o pipefail -c
+
+# sinc3 decimator: Icarus testbench, then the stock flow to a routed and timed database
+decimator: setup
+	$(PYTHON) tests/decimator/bench.py --out build/decimator
+
+flow:
+	bash flow/run.sh build/flow
+
+.PHONY: decimator flow

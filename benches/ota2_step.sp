@@ -9,7 +9,8 @@ second integrator: step response in its integrating phase, for slew rate and set
 .control
 set num_threads=1
 save outp outn refp refn
-tran 0.1n 6.4u 5.6u 0.2n
+* steps below 0.5 ns stall on the dc-hold branches at ss_cold
+tran 0.5n 6.4u 5.6u 0.5n
 let out = v(outp) - v(outn)
 let slope = deriv(out)/1e6
 * the phi1 edge kicks the output for the first few ns, so the slope is read after it; a step
