@@ -133,3 +133,30 @@ flow:
 	bash flow/run.sh build/flow
 
 .PHONY: decimator flow
+
+# model studies outside CI, at the corner whose model SNDR is lowest in the sign-off run
+MODEL_CORNER ?= tt
+SWEEPS := build/sweeps/spec/model_sweeps/$(MODEL_CORNER)
+PLOT = $(PYTHON) tools/plots.py
+
+search: setup
+	@mkdir -p $(REVIEW)
+	$(PYTHON) -m model.studies search --out $(REVIEW)/search.csv --workers 4 | tee $(REVIEW)/search.txt
+
+sweeps: setup netlists layout
+	@mkdir -p $(REVIEW)
+	$(SIM) model_sweeps --corner $(MODEL_CORNER) --out build/sweeps 2>&1 | tee $(REVIEW)/sweeps.txt
+	cp $(SWEEPS)/tone_sweep.csv $(SWEEPS)/amplitude.csv $(REVIEW)/
+
+# sizing equations of OTA1 against the gain deck, schematic and extracted
+sizing: netlists layout
+	@mkdir -p $(REVIEW)
+	{ $(SIM) ota1_sizing --corner tt && $(SIM) ota1_ac_schematic --corner tt && $(SIM) ota1_ac --corner tt --out build/bode; } 2>&1 | tee $(REVIEW)/sizing.txt
+
+plots: sweeps sizing
+	$(PLOT) spectrum $(SWEEPS) doc/model_spectrum.png --caption "model, $(MODEL_CORNER), make sweeps"
+	$(PLOT) amplitude $(SWEEPS) doc/model_amplitude.png --caption "model, $(MODEL_CORNER), make sweeps"
+	$(PLOT) tone_sweep $(SWEEPS) doc/model_tone_sweep.png --caption "model, $(MODEL_CORNER), make sweeps"
+	$(PLOT) bode build/bode/spec/ota1_ac/tt/ota1_bode.txt doc/ota1_bode.png --caption "extracted OTA1, tt, make sizing"
+
+.PHONY: search sweeps sizing plots
