@@ -273,3 +273,55 @@ the extracted OTA1 took 7.3 minutes at tt and ss_cold, 6.4 minutes at
 ss_hot and 11.2 minutes at ff_cold, where clkgen's slow Newton steps
 below -20 C remain, so ff_cold is still over the budget and stands in
 signoff/pending.
+
+Gain deck stopped by a broken amplifier
+---------------------------------------
+
+With the booster's inputs swapped (the planted fault), ota1_ac at tt gave no
+figure at all: the amplifier's gain fell to 1.7 dB, the loop never crossed
+unity, and the phase-margin lines then stopped ngspice, so signoff saw a
+void run instead of a missed gain row. The deck now measures the unity-gain
+frequency and the loop crossover only where the gain and the loop gain cross
+unity, and prints the DC gain in any case. At tt the faulted deck now reports
+1.7 dB against the 80 dB row.
+
+Step benches stalled at their first time step
+---------------------------------------------
+
+The OTA1 step bench, which reuses the gain deck's fixture with its 1 MH
+aids, stopped at ss_hot on its first time step ("timestep too small" at
+1 ps) when run with a 0.1 ns print step, although the same deck passed at
+tt. With a 0.5 ns first step and a 0.2 ns largest step it runs at every
+corner. The OTA2 step bench stalled in the same way at ss_cold on the 1 GOhm
+DC-hold branches of its fixture at 4.5 to 4.9 us, with any largest step
+under 0.5 ns; it now runs with a 0.5 ns largest step, which still resolves
+the 5 ns settling slope.
+
+Simulation errors read from the word "error"
+--------------------------------------------
+
+The model's first runs failed at once: its check for ngspice errors matched
+the bench's own figure settling_error. The check now looks for ngspice's
+error lines (a line that starts with "Error" or holds "error:").
+
+Droop of the decimator measured through a modulator's bitstream
+---------------------------------------------------------------
+
+Through the bit-exact sinc3, the model's bitstream gave a droop of 0.650 dB
+at 40 kHz and an undithered first-order modulator 0.658 dB, against
+0.6706 dB from the transfer function. The 1-bit loop's signal transfer is
+not exactly flat at 40 kHz, and in an undithered stream the seventh and
+ninth harmonics of a 40 kHz tone (280 and 360 kHz) fold onto 40 kHz at the
+320 kHz word rate, where the fit adds them to the tone. The droop streams
+now come from a first-order error-feedback modulator with uniform dither of
+half of full scale and fixed seeds, whose signal transfer is exactly one;
+over 131,072 clocks it gives 0.672 dB. The model's bitstream still drives
+the word-by-word check.
+
+Signed output port rejected by the timing reader
+------------------------------------------------
+
+The first flow run stopped after synthesis with STA-0171, a syntax error:
+OpenSTA's Verilog reader does not take the ``signed`` keyword on an output
+declaration in the Yosys netlist. The word port is declared unsigned; its
+two's-complement coding is unchanged.
