@@ -160,6 +160,9 @@ The slow library is the nearest view on the slow side of the ss_hot corner
 Results
 -------
 
+The figures come from the decimator_bench and decimator_flow benches of the
+sign-off run of commit 175e946, on the RTL and on the routed database.
+
 =============================  ==========  ===================================
 figure                         result      limit
 =============================  ==========  ===================================

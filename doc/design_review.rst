@@ -23,8 +23,10 @@ the test or run that covers it. The recorded results follow the table.
      - high
      - The judged tone is bin 13 of a 65,536-clock record (1015.6 Hz), worst
        of four fixed noise seeds; the dip is reported by a tone sweep.
-     - The model's SNDR bench, the 0.5 to 39 kHz sweep and the SNDR
-       known-answer test. Open: the model is not built yet.
+     - The model's SNDR bench at every corner, ``make search`` (the plan's
+       coefficient search, scored at the judged tone and over the sweep
+       outside the dip), ``make sweeps`` (the tone sweep and SNDR against
+       amplitude) and the SNDR code's known-answer tests.
    * - R2
      - With the OTA inputs at vcm = 0.81 V, the pfet_01v8_lvt pair leaves the
        tail 0.02 to 0.11 V at ss_cold, so the tail falls into triode.
@@ -79,7 +81,8 @@ the test or run that covers it. The recorded results follow the table.
      - The model takes both terms from one .noise run, the in-band integral
        and the folded white term.
      - A unit test of the folded-noise function against sampled, filtered
-       white noise. Open: the model is not built yet.
+       white noise, and the model's SNDR bench, which prints both terms at
+       each corner.
    * - R8
      - Body effect raises the on-resistance of a mid-rail switch to about
        25 kOhm at ss_cold, leaving 1e-3 of the step on Cs1.
@@ -95,8 +98,8 @@ the test or run that covers it. The recorded results follow the table.
      - high
      - The word is the sinc3 sum of 0/1 bits minus 2048, from -2048 to
        +2048 (see the decimator's coding rule).
-     - The decimator bench with runs of 46 ones and 46 zeros. Open: the
-       decimator is not built yet.
+     - The decimator bench, whose streams end in runs of 200 ones and 200
+       zeros, and its planted fault that sums the bits as +1/-1.
    * - R10
      - OTA1's input-referred noise from 10 Hz to 40 kHz is 47 uV at tt
        (42 to 48 uV over the corners) against the 15 uV of the noise
@@ -141,12 +144,34 @@ on the design that this manual describes. OTA1 is simulated from its
 extracted layout wherever a bench takes the netlists that signoff lists,
 and from its schematic, which carries no wire loads, in ota1_vds and
 ota1_psrr; each entry says which. The
-other blocks are schematics with estimated wire loads. None comes from the
-model.
+other blocks are schematics with estimated wire loads. R1 and R7 come from
+the model, with its parameters from the block testbenches of the sign-off
+run (OTA1 extracted).
 
-R1 and R7
-   Open. Both are judged by the Python model, which is not built yet; they
-   stand in signoff/pending with the model.
+R1 (model bench, ``make search``, ``make sweeps``)
+   The model's SNDR at -3 dBFS and 1015.6 Hz, worst of four seeds, is
+   72.16 dB at tt, 72.49 dB at ss_cold, 72.39 dB at ss_hot and 73.32 dB at
+   ff_cold in the sign-off run. The search scored the 100 sets of a1 (2 to
+   6), a2 (15 to 30) and g (0 to 9e-3) with ideal blocks and 40 uV of input
+   noise over eight seeds. The plan's set (3, 20, 6e-3) gives a mean of
+   72.81 dB and a worst of 72.26 dB at the judged tone, against a best mean
+   of 73.08 dB (4, 30, 4.5e-3), and 72.03 dB over the sweep outside the dip,
+   second to 72.16 dB (4, 30, 6e-3). Its |i1| peak is 0.74 against 0.77 for
+   both. The differences lie within the spread of the seeds, so the plan's
+   set was kept. The tone sweep at tt with the full model gives 72.16 dB or
+   more from 625 Hz to 9.8 kHz and from 15.5 to 39 kHz, below 72 dB from
+   10.2 to 13.4 kHz with 68.37 dB the worst (12.58 kHz), and 70.94 dB at
+   13.36 kHz, the worst outside 10.5 to 13.3 kHz. SNDR peaks at 72.49 dB at
+   -4 dBFS. Met at the judged tone. The dip is a property of the loop and
+   stays reported in the datasheet.
+
+R7 (model bench and its unit test)
+   The folded-noise function matches the variance of white noise through a
+   single pole, sampled once a clock, within 3%, and the sampled sequence
+   puts 1/OSR of it in band within 10%. In the sign-off run the folded white noise of OTA1 gives 24.1 uV
+   in band at tt (19.2 to 24.9 uV over the corners), against 20 uV in the
+   plan's budget, beside 12.9 uV from the .noise integral and 22.7 uV of
+   kT/C. The model meets the SNDR row with both terms. Met.
 
 R2 (``make review-r2``)
    Worst Vds - Vdsat of OTA1: 94 mV at tt (the NMOS-cascode auxiliary
@@ -194,9 +219,13 @@ R8 (``make review-r8``)
    agree to the last printed digit (settling error 0, static offset
    0.003 mV). Met.
 
-R9
-   Open: the decimator is not built yet. Its coding rule is in the
-   decimator's description and the case stands in signoff/pending.
+R9 (decimator bench)
+   Each of the three streams (the model's bitstream and two first-order
+   streams) ends in 200 ones, 200 zeros, 256 alternating bits, 200 ones and
+   200 zeros. Every word matches the direct kernel sum: 4162, 8258 and 8258
+   words with 0 failures, the runs holding at +2048 and -2048. The planted
+   fault that sums the bits as +1/-1 wraps on every run of ones and gives
+   62 failures, so the sign-off run catches it. Met.
 
 R10 (``make review-r10``)
    OTA1 input-referred noise from 10 Hz to 40 kHz on its extracted layout:

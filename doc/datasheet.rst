@@ -1,0 +1,516 @@
+bendsm datasheet
+================
+
+bendsm is a fully differential, second-order, 1-bit switched-capacitor
+delta-sigma modulator for SKY130 at 1.8 V, with a sinc3 decimator. It is the
+converter core of a microcontroller's audio and sensor input. The modulator
+samples at 5.12 MHz and resolves a 40 kHz band at an oversampling ratio of
+64. Its loop is feedforward with input feedforward, summed on capacitors at a
+StrongARM comparator, so the integrators carry mainly shaped quantization
+noise. The first integrator runs on a folded-cascode OTA whose NMOS and PMOS
+cascodes are each regulated by a folded-cascode auxiliary amplifier. The
+decimator divides the bitstream by 16 and delivers 13-bit words at 320 kHz.
+
+The modulator is the subcircuit ``modulator`` in circuits/modulator.spice,
+built from the xschem leaf cells in circuits/. Only OTA1 is laid out. The
+decimator is the SystemVerilog module ``sinc3`` in rtl/sinc3.sv, described in
+the Decimator manual.
+
+Pins
+----
+
+.. list-table:: Modulator
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - xp, xn
+     - analog in
+     - differential input, full scale 0.8 V differential (plus and minus
+       0.4 V per side about vcm), sampled on 0.5 pF per side
+   * - vrefp, vrefn
+     - analog in
+     - DAC references, vcm + 0.4 V and vcm - 0.4 V
+   * - vcm
+     - analog in
+     - common mode of the input and of the integrator outputs, vdd/2
+   * - iref
+     - current in
+     - 10 uA bias current into the pin from vdd
+   * - clk
+     - digital in
+     - 5.12 MHz clock; phi1 runs while clk is high
+   * - d
+     - digital out
+     - bitstream, high for +1; the comparator decides at the end of phi1
+       and d holds until the next decision
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+.. list-table:: Decimator
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - modulator clock, rising edge
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - bitstream
+     - input
+     - d of the modulator
+   * - word[12:0]
+     - output
+     - two's-complement word, -2048 to +2048 for the bit sum 0 to 4096
+   * - strobe
+     - output
+     - high for one clock in 16 after a new word
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Value
+     - Note
+   * - supply vdd
+     - 1.62 to 1.98 V
+     - 1.8 V nominal
+   * - temperature
+     - -40 to 85 C
+     -
+   * - clock
+     - 5.12 MHz
+     - period 195.3 ns, 1 ns edges in the testbenches
+   * - references
+     - vcm plus and minus 0.4 V
+     - supplied by the bench through 100 Ohm
+   * - input source impedance
+     - 200 Ohm per side
+     - as in the testbenches
+   * - bias current
+     - 10 uA
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
+resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high passives) and
+ff_cold (ff, 1.98 V, -40 C, low passives).
+
+Loop
+----
+
+With v = +1 or -1 and signals in units of the 0.8 V full scale, one clock
+does the following.
+
+::
+
+    y[n]    = x[n] + a1 i1[n] + a2 i2[n]          summing node
+    v[n]    = sign(y[n])                          comparator
+    i1[n+1] = i1[n] + b1 (x[n] - v[n]) - g i2[n]  integrator 1
+    i2[n+1] = i2[n] + c2 i1[n+1]                  integrator 2
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 40 30
+
+   * - Coefficient
+     - Plan
+     - Capacitors (cap_mim_m3_1, per side)
+     - As built at tt
+   * - b1
+     - 0.5
+     - Cs1 0.5 pF, Ci1 1 pF
+     - 0.5029
+   * - c2
+     - 0.1
+     - Cs2 0.1 pF, Ci2 1 pF
+     - 0.1001
+   * - g
+     - 6e-3
+     - Cg 6 fF, wired crossed
+     - 5.99e-3
+   * - a1
+     - 3
+     - C1 30 fF over Cx 10 fF
+     - 2.958
+   * - a2
+     - 20
+     - C2 200 fF over Cx 10 fF
+     - 19.75
+
+The as-built values are the ratios of the MIM capacitances that an AC deck
+measures on the drawn sizes, including each device's own perimeter
+capacitance. The coefficient search of the model scored 100 sets of a1, a2
+and g at the judged tone and over the tone sweep outside the dip (case R1 of
+the Design review manual). The plan's set lies 0.27 dB below the best mean at
+the judged tone, within the spread of the noise seeds, and is the second best
+over the sweep outside the dip (72.03 dB against 72.16 dB), with a smaller
+integrator swing than the sets ahead of it, so it was kept.
+
+Performance
+-----------
+
+Every figure below comes from the sign-off run (``make test``, which runs
+``signoff run`` on signoff/bendsm.toml and signoff/ota1.toml) of commit
+175e946, whose circuits, benches and model are those described here. That
+run ended in SIGNOFF PASS for both configurations, every row met and all four
+planted faults caught. The source column says whether a figure comes from the
+model, the transistor schematic, or OTA1's extracted layout (Magic, C only).
+Blocks other than OTA1 are schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 12 22
+
+   * - Figure
+     - Limit
+     - Result
+     - Worst at
+     - Source
+   * - SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds
+     - at least 72 dB
+     - 72.16 dB
+     - tt
+     - model, extracted OTA1
+   * - SNDR, stretch row
+     - 78 dB, reported only
+     - 72.16 dB, not met
+     - tt
+     - model
+   * - model against transistors, weighted mean at a quarter of full scale
+     - at most 0.5% of full scale
+     - 0.040%
+     - ff_cold
+     - model and transistors
+   * - weighted-mean error over 200 clocks, quarter of full scale
+     - at most 1% of full scale
+     - 0.0099% at tt, 0.030% at every corner
+     - ff_cold
+     - transistors, OTA1 extracted
+   * - start-up, both integrator common modes within 20 mV
+     - at most 5 us
+     - 4.69 us
+     - ff_cold
+     - transistors, OTA1 extracted
+   * - power at 1.8 V, bias current included
+     - at most 1500 uW
+     - 660 uW
+     - tt
+     - transistors, OTA1 extracted
+   * - OTA1 DC gain
+     - at least 80 dB
+     - 107.9 dB extracted, 108.1 dB schematic
+     - ss_hot
+     - extracted and schematic
+   * - OTA1 DC gain, stretch row
+     - 90 dB, reported only
+     - 107.9 dB, met
+     - ss_hot
+     - extracted
+   * - OTA1 unity-gain frequency
+     - at least 30 MHz
+     - 61.2 MHz
+     - ss_hot
+     - extracted
+   * - OTA1 phase margin
+     - at least 60 deg
+     - 82.4 deg
+     - ss_hot
+     - extracted
+   * - OTA1 boosting loops, CMFB loop, hold phase
+     - at least 45 deg
+     - 57.2, 93.3 and 57.0 deg
+     - ff_cold, ss_hot, ff_cold
+     - extracted
+   * - OTA1 supply rejection from vdd and from vss at 40 kHz, 30 mismatch samples
+     - at least 60 dB
+     - 68.3 and 68.3 dB
+     - tt, sample 10
+     - schematic
+   * - OTA1 input-referred noise, 10 Hz to 40 kHz
+     - at most 15 uV
+     - 13.0 uV
+     - ss_hot
+     - extracted, estimate from .noise
+   * - OTA2 phase margin, CMFB loop, hold phase
+     - at least 60, 45 and 45 deg
+     - 87.9, 88.2 and 84.7 deg
+     - ff_cold
+     - schematic
+   * - comparator offset, 30 mismatch samples
+     - reported only
+     - -6.1 to +5.1 mV
+     - tt
+     - schematic
+   * - decimator words against the direct kernel sum
+     - 0 failures
+     - 0
+     - 
+     - RTL, Icarus
+   * - decimator unknown output bits after reset
+     - 0
+     - 0
+     - 
+     - RTL, Icarus
+   * - decimator droop at 40 kHz
+     - at most 0.7 dB
+     - 0.672 dB
+     - 
+     - RTL, Icarus
+   * - decimator routing and antenna markers
+     - 0
+     - 0
+     - 
+     - OpenROAD flow
+   * - decimator setup slack, slow library, 5% derate
+     - at least 0
+     - 154.36 ns
+     - ss, 1.60 V, 100 C
+     - routed, extracted parasitics
+   * - decimator hold slack, fast library, 5% derate
+     - at least 0
+     - 0.283 ns
+     - ff, 1.95 V, -40 C
+     - routed, extracted parasitics
+   * - OTA1 layout: DRC, LVS
+     - zero errors, match
+     - clean, 77 devices and 15 ports match
+     - 
+     - layout
+
+The SNDR at the other corners is 72.49 dB at ss_cold, 72.39 dB at ss_hot and
+73.32 dB at ff_cold. The margin at tt is 0.16 dB, against about 0.3 dB in
+the plan's noise budget. The output offset is untrimmed and only
+reported. The comparator offset at nominal devices (0.15 to 0.17 mV) is
+suppressed by the loop gain, so the model's output mean at the judged tone is
+0 to within the record's resolution at every corner. The model takes the
+comparator at nominal devices, and the offsets of its mismatch samples (up
+to 6.1 mV) have not been run through the model. OTA1's own input offset and
+the switches' charge injection are not in the model.
+
+Model
+-----
+
+The model (model/) runs the loop equations above clock by clock with the
+error and noise terms of the blocks, and takes every parameter from the
+netlists and from block testbenches that it runs at the corner, through the
+same PDK corner header and netlists as the sign-off run. The ``model`` bench
+prints its parameters and the SNDR, and the ``model_agreement`` bench runs
+the whole transistor modulator at the same corner and compares weighted
+means.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Term
+     - From
+     - In the loop
+   * - capacitors
+     - the MIM sizes of circuits/modulator.spice by role, measured by an
+       AC deck at the corner, and the estimated wire loads there
+     - b1, c2, g, a1, a2, the feedback factor and load of each integrator
+   * - resonator and input signs
+     - the switch wiring of Cg and Cs1 in the netlist
+     - sign of g; a crossed input branch is refused
+   * - finite gain
+     - DC gain of OTA1 (extracted) and OTA2 from their AC decks
+     - leak and gain of each integrator
+   * - settling
+     - crossover of each OTA's loop, scaled from its AC deck to the loop's
+       own feedback factor and load, and its slew rate from a step
+       testbench
+     - single-pole settling after slew, within the phase less the widest
+       non-overlap gap and the early phase's lead
+   * - kT/C
+     - 4kT/C of Cs1, Cg, Cs2 and the summing capacitors at the corner's
+       temperature
+     - white noise at x, i2, i1 and y
+   * - OTA1 noise
+     - one .noise run: the in-band integral, 10 Hz to 40 kHz, and the white
+       density folded over the sampled bandwidth (case R7)
+     - coloured noise at x with the run's flicker and white densities, and
+       white noise at x
+   * - comparator
+     - offset and the overdrive at which it never decides wrongly, at the
+       loop's own timing
+     - offset and a band of random decisions at y
+   * - DAC
+     - the bench references, vcm plus and minus 0.4 V
+     - levels of plus and minus full scale
+
+.. list-table:: Model parameters in the sign-off run
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - OTA1 DC gain (dB)
+     - 110.5
+     - 113.0
+     - 107.9
+     - 111.9
+   * - OTA1 feedback factor in the loop
+     - 0.567
+     - 0.585
+     - 0.573
+     - 0.562
+   * - OTA1 loop crossover (MHz)
+     - 67.1
+     - 70.0
+     - 53.4
+     - 91.2
+   * - OTA1 slew rate in the loop (V/us)
+     - 111
+     - 92
+     - 93
+     - 133
+   * - OTA2 DC gain (dB)
+     - 57.0
+     - 60.2
+     - 56.2
+     - 57.8
+   * - OTA2 crossover (MHz)
+     - 47.7
+     - 57.1
+     - 38.7
+     - 64.1
+   * - OTA2 slew rate (V/us)
+     - 13.1
+     - 14.0
+     - 15.4
+     - 9.7
+   * - comparator offset (mV)
+     - 0.16
+     - 0.17
+     - -0.15
+     - 0.15
+   * - in-band kT/C of the input (uV)
+     - 22.7
+     - 18.8
+     - 23.3
+     - 21.3
+   * - in-band OTA1 white noise, folded (uV)
+     - 24.1
+     - 19.2
+     - 24.9
+     - 22.2
+   * - in-band OTA1 noise from .noise, at the input (uV)
+     - 12.9
+     - 12.0
+     - 13.2
+     - 12.1
+   * - total in-band noise and distortion (uV)
+     - 98.7
+     - 95.0
+     - 96.1
+     - 86.4
+   * - SNDR (dB)
+     - 72.16
+     - 72.49
+     - 72.39
+     - 73.32
+   * - weighted mean, model and transistors
+     - 0.2501, 0.2499
+     - 0.2501, 0.2501
+     - 0.2501, 0.2501
+     - 0.2501, 0.2497
+
+The noise totals are input-referred differential rms over the band, and
+include the quantization noise. The clocked noise of the circuit is an
+estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
+
+OTA1 sizing
+-----------
+
+OTA1 was sized with the equations of Burger and Huang (On the Optimum Design
+of Regulated Cascode Operational Transconductance Amplifiers, section 3,
+equations 1, 4 and 5), with the load of equation 4 taken as the whole
+feedback network and the OTA's own input capacitance, as in section 6 of the
+same paper. The ota1_sizing testbench reads the transconductances and
+capacitances of the schematic's devices at the operating point in the judged
+configuration (feedback factor about 0.6, 0.5 pF per side) and evaluates the
+equations. ``make sizing`` runs it beside the gain decks.
+
+.. list-table:: Unity-gain frequency at tt
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - UGF
+     - Against the equations
+   * - equations 1, 4 and 5 (GBW0 85.7 MHz, P3 321.5 MHz)
+     - 83.0 MHz
+     -
+   * - ngspice, schematic
+     - 77.3 MHz
+     - -7%
+   * - ngspice, extracted layout
+     - 70.2 MHz
+     - -15%
+
+The equations leave out the pole at the source of the PMOS cascode and the
+doublets of the boosting loops, which the schematic adds, and the wiring of
+the layout, which carries 2.1 pF in all. The paper reports
+its own simulated and measured GBW within 30% of the optimization.
+
+Curves
+------
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at the judged tone, tt, worst seed
+   (``make sweeps``).
+
+.. figure:: model_amplitude.png
+
+   SNDR against input amplitude at 1015.6 Hz, model, tt (``make sweeps``).
+   The peak is 72.49 dB at -4 dBFS. Below about -70 dBFS the signal bins hold
+   as much noise as tone, so the curve flattens near 0 dB.
+
+.. figure:: model_tone_sweep.png
+
+   SNDR against tone frequency at -3 dBFS, model, tt (``make sweeps``). SNDR
+   falls below 72 dB from 10.2 to 13.4 kHz. The worst outside 10.5 to
+   13.3 kHz is 70.94 dB at 13.36 kHz, at the edge of the dip, and the worst
+   inside is 68.37 dB at 12.58 kHz. The sweep starts at 625 Hz, the
+   lowest tone whose signal bins clear the left-out bins 0 to 3.
+
+.. figure:: ota1_bode.png
+
+   Open-loop gain and phase of OTA1 in the integrating phase, extracted, tt
+   (``make sizing``). DC gain 110.5 dB, UGF 70.2 MHz, phase margin 82.7 deg.
+
+.. figure:: ota1_layout.png
+
+   OTA1 layout, metal and MIM layers, 178 um by 179 um.
+
+Limitations
+-----------
+
+Tones from 10.5 to 13.3 kHz put their third harmonic in the band, where this
+1-bit second-order loop gives less than 72 dB whatever its coefficients. In
+the model at tt the SNDR stays below 72 dB from 10.2 to 13.4 kHz. The SNDR
+row is judged at 1015.6 Hz, and the dip is reported by the tone sweep.
+
+The 45 us whole-circuit run takes over the plan's 10 minute budget at
+ff_cold. It is listed as open in signoff/pending.
+
+Only OTA1 is laid out. OTA2, the comparator, the bias cell, the clock
+generator and the switches are schematics with estimated wire loads, and
+their layout, with that of the whole modulator, is later work. The
+decimator is placed and routed on its own.

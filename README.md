@@ -42,6 +42,12 @@ of the same name, which gives the reason for every size. The top level,
 circuits/modulator.spice, is hand-written SPICE with the cap_mim_m3_1
 capacitors and estimated bottom-plate and wire loads.
 
+The sinc3 decimator, rtl/sinc3.sv, divides the bitstream by 16 into 13-bit
+words at 320 kHz on the modulator clock. The Python model of errors and
+noise in model/ runs the loop equations with every term taken from the
+netlist and from block testbenches at the same corner, and judges the SNDR
+row.
+
 OTA1 layout
 -----------
 
@@ -64,17 +70,21 @@ netlist, which signoff matches against the schematic.
 Results
 -------
 
-Every figure below comes from the sign-off run that CI makes on a clean
-clone (`signoff run` on signoff/bendsm.toml and signoff/ota1.toml), run on
-commit 54be693: SIGNOFF OPEN for bendsm, with only what signoff/pending
-lists open, and SIGNOFF PASS for ota1. OTA1 is simulated from its
-extracted layout (Magic, C only, fingers merged) in every bench that takes the netlists that signoff lists; the
-rows marked schematic use OTA1's schematic, which has no wire loads, and the
-other blocks are schematics with estimated wire loads. The Python model is
-not built yet.
+Every figure below comes from the sign-off run (`make test`, which runs
+`signoff run` on signoff/bendsm.toml and signoff/ota1.toml) of commit
+175e946: SIGNOFF PASS for both configurations, every row met and all four
+planted faults caught. OTA1 is simulated from its extracted layout (Magic,
+C only, fingers merged) in every bench that takes the netlists that signoff
+lists; the rows marked schematic use OTA1's schematic, which has no wire
+loads, and the other blocks are schematics with estimated wire loads. The
+model takes its parameters from block testbenches that it runs at the same
+corner.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
+| model_sndr: SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds | at least 72 dB | 72.16 dB | tt | model, OTA1 extracted |
+| model_sndr_stretch (stretch) | at least 78 dB | 72.16 dB, not met | tt | model |
+| model_agreement: weighted means of the model and the transistors | at most 0.5% of full scale | 0.040% | ff_cold | model and transistors |
 | function_typical: weighted-mean error at a quarter of full scale | at most 1% of full scale | 0.0099% | tt | transistors, OTA1 extracted |
 | function_corners: the same at every corner | at most 1% | 0.030% | ff_cold | transistors, OTA1 extracted |
 | startup: both integrator common modes within 20 mV | at most 5 us | 4.69 us | ff_cold | transistors, OTA1 extracted |
@@ -95,26 +105,33 @@ not built yet.
 | ota2_cmfb_loop | at least 45 deg | 88.2 deg | ff_cold | schematic |
 | ota2_hold_stability | at least 45 deg | 84.7 deg | ff_cold | schematic |
 | comparator_offset (stretch, no limit), 30 mismatch samples | none | -6.1 to +5.1 mV | tt | schematic |
+| decimator_bench: words that differ from the direct kernel sum | 0 | 0 | | RTL, Icarus |
+| decimator_reset: unknown output bits after reset | 0 | 0 | | RTL, Icarus |
+| decimator_droop at 40 kHz | at most 0.7 dB | 0.672 dB | | RTL, Icarus |
+| decimator_violations: routing and antenna markers | 0 | 0 | | OpenROAD flow |
+| decimator_setup_slack, 5% derate | at least 0 | 154.36 ns | ss, 1.60 V, 100 C | routed |
+| decimator_hold_slack, 5% derate | at least 0 | 0.283 ns | ff, 1.95 V, -40 C | routed |
 | OTA1 layout: DRC (KLayout and Magic), LVS | zero errors, match | clean, match; 31,917 um2, 2.1 pF of wiring | | layout |
-| model_sndr, model_agreement, decimator rows | | not built yet | | |
 
-The planted layout fault (one half of the input pair drawn onto the other
-folding node) is caught by LVS in the OTA1 configuration. The planted
-circuit fault (the NMOS booster's inputs swapped, in the schematic and the
-layout alike) is not caught on the extracted OTA1: the gain row falls to
-about 20 dB at three corners, but at tt the gain bench gives no value
-instead of a failing one, which signoff/pending lists.
+| Planted fault | Caught by | Figure |
+|---|---|---|
+| ota1_aux_swapped: the NMOS booster's inputs swapped, schematic and layout | ota1_dc_gain | 1.7 dB at tt, at most 23.8 dB at any corner |
+| resonator_uncrossed: Cg wired uncrossed, so the resonator term changes sign | model_sndr | 67.2 dB at tt |
+| ota1_layout_pair_drain: one half of the input pair drawn onto the other folding node | LVS of OTA1 | unmatched folding nodes |
+| decimator_signed_bits: the decimator sums the bits as +1/-1 | decimator_bench | 62 failing words |
 
-Rows not met, and parts not built yet, are listed in signoff/pending, which
-CI prints.
+The datasheet gives the model's parameters at every corner, the curves and
+the sizing equations of OTA1 against ngspice. Rows not met, and budgets not
+met, are listed in signoff/pending, which CI prints.
 
 Use
 ---
 
 The project needs the `signoff` command on the PATH (its verdict is the
 project's sign-off, and only `SIGNOFF PASS` is signed off), ngspice, xschem,
-Magic, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy.
-On a fresh machine these two commands do all the set-up and run:
+Magic, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts, the
+sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and
+matplotlib. On a fresh machine these two commands do all the set-up and run:
 
     make modulator    # the whole modulator at tt: weighted mean, error, start-up and power
     make test         # the project's tests, then signoff run on each configuration
@@ -130,12 +147,25 @@ calls `make test`.
 The whole-circuit bench simulates 230 clocks (45 us) with Gear integration
 at reltol=3e-4 and the KLU solver, which keep every comparator decision
 with the summing node once the comparator has its preamplifier (see the
-design notes). In the sign-off run on 8 shared cores, one thread each, the 45 us run took
-7.3 minutes at tt and ss_cold, 6.4 minutes at ss_hot and 11.2 minutes at
+design notes). In the sign-off run on 8 shared cores, one thread each, the
+45 us run took 7.1 minutes at tt, 7.4 at ss_cold, 6.5 at ss_hot and 10.7 at
 ff_cold, so ff_cold is still over the architecture's budget of 10 minutes
-and the budget stands in signoff/pending; at tt alone it took 4.8 minutes.
-`make modulator` therefore takes five to eight minutes, and the whole CI
-run 16 minutes on 8 cores.
+and the budget stands in signoff/pending. The model_agreement bench runs the
+same deck again beside the model, which took 8.7 to 13.1 minutes. The whole
+sign-off run of signoff/bendsm.toml took 41 minutes on 8 cores, 31 of them
+for the rows and 10 for the planted faults.
+
+The model, the decimator and the studies outside CI have targets of their
+own:
+
+| Target | Runs | Time |
+|---|---|---|
+| `make decimator` | the decimator's testbench in Icarus | under a minute |
+| `make flow` | the decimator through the stock OpenROAD flow, with its slack at the slow and fast libraries | 1 to 3 minutes |
+| `make search` | the coefficient search of the loop with ideal blocks | about a minute |
+| `make sweeps` | the model at `MODEL_CORNER` (tt): tone sweep, SNDR against amplitude, spectrum | about 3 minutes |
+| `make sizing` | OTA1's sizing equations against its gain decks | under a minute |
+| `make plots` | `sweeps` and `sizing`, then the datasheet's curves in doc/ | about 4 minutes |
 
 Design review runs are make targets (`make review`, or `review-r2` to
 `review-r11` one at a time), and their results are recorded in the Design
@@ -152,4 +182,5 @@ The manuals in doc/:
 
 - Design review: the faults found in the plan, the run that covers each and its recorded result.
 - Design notes: the failures met while designing, with cause and fix.
-- Decimator: the coding rule of the decimator, which is not built yet.
+- Datasheet: the IP as built, with its pins, operating conditions, results, model parameters and curves.
+- Decimator: the sinc3 decimator's ports, coding rule, testbench and physical design.
