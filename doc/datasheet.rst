@@ -473,7 +473,7 @@ Curves
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the model at the judged tone, tt, worst seed
+   Output spectrum of the model at the judged tone, tt, seed 1 of the four
    (``make sweeps``).
 
 .. figure:: model_amplitude.png

@@ -102,7 +102,8 @@ def sweeps(folder, workers):
     print(f"sweep_min_outside_dip_db = {min(outside):.4g}")
     print(f"sweep_min_in_dip_db = {min(inside):.4g}")
     print(f"peak_sndr_db = {max(row[1] for row in levels):.4g}")
-    print(f"sndr_db = {worst_sndr(model):.4g}")
+    # the judged tone is one of the sweep's, at the same amplitude and seeds
+    print(f"sndr_db = {next(row[2] for row in tones if row[0] == spectrum.TONE):.4g}")
 
 
 def main(argv=None):
