@@ -5,20 +5,15 @@ CONFIG := signoff/bendsm.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CELLS := $(basename $(notdir $(wildcard circuits/*.py)))
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CELLS := $(basename $(notdir $(wildcard circuits/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/cells/%.spice)
 SIM = $(SIGNOFF) sim $(CONFIG)
 REVIEW := build/review
 
 all: netlists
 
-schematics: $(CELLS:%=circuits/%.sch) benches/ota1_vds.sp
-
-circuits/%.sch: circuits/%.py tools/schematic.py
-	PYTHONPATH=tools $(PYTHON) $<
-
-benches/ota1_vds.sp: circuits/ota1.py tools/vds_table.py tools/schematic.py
-	$(PYTHON) tools/vds_table.py $@ circuits/ota1.py
+benches/ota1_vds.sp: build/netlist/ota1.spice tools/vds_table.py
+	$(PYTHON) tools/vds_table.py $@ build/netlist/ota1.spice
 
 netlists: $(NETLISTS)
 
@@ -28,8 +23,13 @@ build/netlist/%.spice: circuits/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@
 
-# drawn blocks, and the bias subcircuit that the OTA1 layout configuration simulates beside it
-layout: build/layout/ota1.gds build/layout/ota1_merged.spice build/layout/bias.spice
+# the same cell as a plain subcircuit, for decks that take one cell from the schematic
+build/cells/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^[*][*][.]subckt/.subckt/' -e 's/^[*][*][.]ends/.ends/' -e '/^[.]end$$/d' $< > $@
+
+# drawn blocks
+layout: build/layout/ota1.gds build/layout/ota1_merged.spice
 
 build/layout/ota1.gds: layout/ota1.tcl
 	@mkdir -p $(@D)
@@ -42,10 +42,6 @@ build/layout/ota1_merged.spice: build/layout/ota1.gds build/netlist/ota1.spice t
 	$(SIGNOFF) extract signoff/ota1.toml ota1 -D ota1_extracted= --to build/layout/magic --out build/layout/extract
 	$(PYTHON) tools/merge_fingers.py build/layout/magic/ota1.spice $@
 
-build/layout/bias.spice: build/netlist/bias.spice
-	@mkdir -p $(@D)
-	sed -e 's/^[*][*][.]subckt/.subckt/' -e 's/^[*][*][.]ends/.ends/' -e '/^[.]end$$/d' $< > $@
-
 doc/ota1_layout.png: build/layout/ota1.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
@@ -55,12 +51,12 @@ build/setup.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p $(@D) && touch $@
 
-modulator: setup netlists
+modulator: setup netlists layout
 	$(SIM) modulator --corner tt
 
 test: setup netlists layout
+	$(PYTHON) tools/vds_table.py --check benches/ota1_vds.sp build/netlist/ota1.spice
 	$(PYTHON) -m unittest discover -s tests -t . -v
-	tools/check_schematics
 	@mkdir -p build
 	tools/signoff_all
 
@@ -122,7 +118,7 @@ review-r11: netlists
 clean:
 	rm -rf build
 
-.PHONY: all setup schematics netlists layout modulator test cpu-time crossings review review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 review-r10 review-r11 clean
+.PHONY: all setup netlists layout modulator test cpu-time crossings review review-r2 review-r3 review-r4 review-r5 review-r6 review-r8 review-r10 review-r11 clean
 .SHELLFLAGS := -o pipefail -c
 
 # sinc3 decimator: Icarus testbench, then the stock flow to a routed and timed database

@@ -6,6 +6,7 @@ bendsm integrator 1, largest opposite step after i1 = +-0.75
 .param period=195.3125n start=1u sense=1
 .param dlow={vdd*(1 - sense)/2} dhigh={vdd*(1 + sense)/2}
 .include ../circuits/modulator.spice
+.include benches/loads.sp
 
 vsup sup 0 pwl(0 0 0.5u {vdd})
 rsup sup vdd 0.5
@@ -49,6 +50,9 @@ xrstp vg1p shiftp rst rst_n vdd 0 tgate_n
 xrstn vg1n shiftn rst rst_n vdd 0 tgate_n
 
 xloop xp xn vrefp vrefn vcm iref clk d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd 0 loop_filter
+xloads xloop.xint1.s1p xloop.xint1.s1n xloop.xint1.t1p xloop.xint1.t1n i1p i1n vg1p vg1n
++ xloop.xint2.s2p xloop.xint2.s2n i2p i2n xloop.xint2.vg2p xloop.xint2.vg2n xloop.xsum.sbp xloop.xsum.sbn
++ sump sumn xloop.vcmi 0 loop_filter_loads
 * the comparator's input load on the summing nodes
 xcmp sump sumn latch dq dq_n vdd 0 comparator
 

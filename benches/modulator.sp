@@ -3,6 +3,7 @@ bendsm modulator, 0.2 V differential dc input, from a supply ramp
 .param period=195.3125n start=1u skip=30 clocks=200
 .param tstop={start + (skip + clocks + 0.95) * period}
 .include ../circuits/modulator.spice
+.include benches/loads.sp
 
 .include benches/modulator_fixture.sp
 

@@ -2,6 +2,7 @@ bendsm modulator, 5 us from the supply ramp, for the simulation time
 
 .param period=195.3125n start=1u
 .include ../circuits/modulator.spice
+.include benches/loads.sp
 
 .include benches/modulator_fixture.sp
 

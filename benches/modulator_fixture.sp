@@ -21,6 +21,10 @@ vclk0 clk0 0 pulse(0 {vdd} {start} 1n 1n {period/2 - 1n} {period})
 rclk clk0 clk 100
 
 xmod xp xn vrefp vrefn vcm iref clk d vdd 0 modulator
+xloads xmod.xloop.xint1.s1p xmod.xloop.xint1.s1n xmod.xloop.xint1.t1p xmod.xloop.xint1.t1n
++ xmod.i1p xmod.i1n xmod.vg1p xmod.vg1n xmod.xloop.xint2.s2p xmod.xloop.xint2.s2n xmod.i2p xmod.i2n
++ xmod.xloop.xint2.vg2p xmod.xloop.xint2.vg2n xmod.xloop.xsum.sbp xmod.xloop.xsum.sbn xmod.sump xmod.sumn
++ xmod.xloop.vcmi 0 loop_filter_loads
 
 * the latch's regeneration starts from a few millivolts on nodes near vdd, so the default
 * tolerance steps across it and trapezoidal ringing flips decisions; Gear with reltol=3e-4

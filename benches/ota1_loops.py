@@ -8,8 +8,9 @@ nets, so the same code opens the schematic and the extracted netlist.
 
 import os
 import re
-import subprocess
 import sys
+
+from model import blocks
 
 # loop: [(net, channel nets)] per side of a differential break; the gates on that net whose
 # drain or source is one of the channel nets are moved, so the break holds for the schematic
@@ -185,21 +186,6 @@ alter itn acmag = 0
 """
 
 
-def run(path, workdir):
-    log = path[:-3] + ".log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = open(log).read()
-    errors = [line for line in text.splitlines() if "error" in line.lower()]
-    if result.returncode or errors:
-        raise SystemExit(f"{log}: ngspice failed: {errors[:3]}")
-    figures = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def main():
     workdir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -210,15 +196,13 @@ def main():
     cells = others + "\n" + cell_text
     taps = {net: f"t{index}" for index, net in enumerate(ports[::2])}
     fixture = open("benches/ota1_fixture.sp").read()
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     results = {}
     for phase in ("integrating", "hold"):
         path = os.path.join(workdir, f"ota1_loops_{phase}.sp")
         with open(path, "w") as handle:
             handle.write(deck(phase, header, cells, fixture, taps, vdd))
-        figures = run(path, workdir)
+        figures = blocks.run(path, workdir)
         names = list(LOOPS) + (["main"] if phase == "hold" else [])
         for name in names:
             if f"{name}_pm" not in figures:

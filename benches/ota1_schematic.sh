@@ -9,7 +9,7 @@ run=$SIGNOFF_DIR/$name.sp
   echo "$name: $(head -n 1 "$deck")"
   echo ".include $SIGNOFF_HEADER"
   awk '/^[.]subckt ota1 /{skip=1} !skip{print} /^[.]ends/{skip=0}' "$SIGNOFF_NETLIST"
-  sed -e 's/^[*][*][.]subckt/.subckt/' -e 's/^[*][*][.]ends/.ends/' -e '/^[.]end$/d' build/netlist/ota1.spice
+  cat build/cells/ota1.spice
   sed -e 1d -e "s|^[.]include benches/|.include $PWD/benches/|" "$deck"
 } > "$run"
 cd "$SIGNOFF_DIR"

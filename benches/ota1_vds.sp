@@ -36,7 +36,7 @@ repeat 24
   end
 end
 
-* the lines from the next one on are typed out by tools/vds_table.py from circuits/ota1.py
+* the lines from the next one on are typed out by tools/vds_table.py from the ota1 netlist
 * margins of the amplifier devices, switches left out
 let m_tail_margin_mv = 1000*(abs(@m.xdut.xm_tail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_tail.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_in_p_margin_mv = 1000*(abs(@m.xdut.xm_in_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm_in_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

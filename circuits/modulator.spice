@@ -39,16 +39,6 @@ xsgn_cm sgn vcm phi2 phi2_n vdd vss tgate_mid
 xsgn_ref tgn vcmi phi1e phi1e_n vdd vss tgate_ns
 xsgn_vg tgn vg1p phi2e phi2e_n vdd vss tgate_ns
 xcgn tgn sgn sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58 MF=1
-
-* estimated bottom-plate and wire loads; the kit's MIM model holds the area capacitance alone
-cbp_s1p s1p vss 10f
-cbp_s1n s1n vss 10f
-cbp_i1p i1p vss 22f
-cbp_i1n i1n vss 22f
-cw_vg1p vg1p vss 5f
-cw_vg1n vg1n vss 5f
-cw_t1p t1p vss 2f
-cw_t1n t1n vss 2f
 .ends
 
 .subckt integrator2 i1p i1n i2p i2n vcm vcmi vbn vbnc vbp vbpc
@@ -71,13 +61,6 @@ xcs2n t2n s2n sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 * integrating, 1 pF
 xci2p vg2p i2p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xci2n vg2n i2n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-
-cbp_s2p s2p vss 2f
-cbp_s2n s2n vss 2f
-cbp_i2p i2p vss 22f
-cbp_i2n i2n vss 22f
-cw_vg2p vg2p vss 3f
-cw_vg2n vg2n vss 3f
 .ends
 
 * passive summing at the comparator, 10 fF : 30 fF : 200 fF, tracking in phi1, reset in phi2
@@ -103,11 +86,6 @@ xsbn_in i2n sbn phi1 phi1_n vdd vss tgate_mid
 xsbn_cm sbn vcm phi2 phi2_n vdd vss tgate_mid
 xc2n sumn sbn sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 xsumn_rst sumn vcm phi2e phi2e_n vdd vss tgate_mid
-
-cbp_sbp sbp vss 4f
-cbp_sbn sbn vss 4f
-cw_sump sump vss 3f
-cw_sumn sumn vss 3f
 .ends
 
 * everything but the comparator, so that a bench can drive the bit itself;
@@ -120,7 +98,6 @@ xint1 xp xn vrefp vrefn vcm vcmi i1p i1n i2p i2n vbn vbnc vbp vbpc
 xint2 i1p i1n i2p i2n vcm vcmi vbn vbnc vbp vbpc
 + phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n vdd vss integrator2
 xsum xp xn i1p i1n i2p i2n vcm sump sumn phi1 phi1_n phi2 phi2_n phi2e phi2e_n vdd vss summer
-cw_vcmi vcmi vss 20f
 .ends
 
 .subckt modulator xp xn vrefp vrefn vcm iref clk d vdd vss

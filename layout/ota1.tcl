@@ -1,86 +1,85 @@
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
 
-# devices: name, model, total W, L, fingers, units, drain gate source body
-set devices {
-    m_tail                    pfet_01v8      128  1    32  2  tail vbp vdd vdd
-    m_in_p                    pfet_01v8_lvt  96   0.5  16  4  fold_n inp tail tail
-    m_in_n                    pfet_01v8_lvt  96   0.5  16  4  fold_p inn tail tail
-    d_in                      pfet_01v8_lvt  24   0.5  4   2  tail tail tail tail
-    m_long_n_src              pfet_01v8      7.4  1    2   1  vbnl vbp vdd vdd
-    m_long_n_diode            nfet_01v8      5    5    2   1  vbnl vbnl vss vss
-    m_long_p_src              nfet_01v8      2    1    1   1  vbpl vbn vss vss
-    m_long_p_diode            pfet_01v8      16   2    2   1  vbpl vbpl vdd vdd
-    m_sink_p                  nfet_01v8      40   5    8   4  fold_p vbnl vss vss
-    m_sink_n                  nfet_01v8      40   5    8   4  fold_n vbnl vss vss
-    m_sink_cm_p               nfet_01v8      40   5    8   4  fold_p cmfb vss vss
-    m_sink_cm_n               nfet_01v8      40   5    8   4  fold_n cmfb vss vss
-    d_sink                    nfet_01v8      20   5    4   4  vss vss vss vss
-    m_ncas_p                  nfet_01v8_lvt  24   0.5  12  1  outp gate_n_p fold_p vss
-    m_ncas_n                  nfet_01v8_lvt  24   0.5  12  1  outn gate_n_n fold_n vss
-    m_pcas_p                  pfet_01v8_lvt  32   0.5  8   1  outp gate_p_p top_p vdd
-    m_pcas_n                  pfet_01v8_lvt  32   0.5  8   1  outn gate_p_n top_n vdd
-    m_top_p                   pfet_01v8      128  2    16  4  top_p vbpl vdd vdd
-    m_top_n                   pfet_01v8      128  2    16  4  top_n vbpl vdd vdd
-    d_top                     pfet_01v8      64   2    8   2  vdd vdd vdd vdd
-    n_aux_tail                pfet_01v8      16   1    4   1  n_aux_tail vbp vdd vdd
-    n_aux_in_p                pfet_01v8_lvt  4    0.35 2   1  n_aux_fold_p fold_p n_aux_tail n_aux_tail
-    n_aux_in_n                pfet_01v8_lvt  4    0.35 2   1  n_aux_fold_n fold_n n_aux_tail n_aux_tail
-    d_n_aux_in                pfet_01v8_lvt  8    0.35 4   2  n_aux_tail n_aux_tail n_aux_tail n_aux_tail
-    n_aux_sink_p              nfet_01v8      10   5    2   1  n_aux_fold_p vbnl vss vss
-    n_aux_sink_n              nfet_01v8      10   5    2   1  n_aux_fold_n vbnl vss vss
-    n_aux_ncas_p              nfet_01v8_lvt  2    0.5  1   1  gate_n_p vbnc n_aux_fold_p vss
-    n_aux_ncas_n              nfet_01v8_lvt  2    0.5  1   1  gate_n_n vbnc n_aux_fold_n vss
-    n_aux_pcas_p              pfet_01v8_lvt  4    0.5  1   1  gate_n_p vbpc n_aux_top_p vdd
-    n_aux_pcas_n              pfet_01v8_lvt  4    0.5  1   1  gate_n_n vbpc n_aux_top_n vdd
-    n_aux_top_p               pfet_01v8_lvt  12   1    2   1  n_aux_top_p n_aux_cm vdd vdd
-    n_aux_top_n               pfet_01v8_lvt  12   1    2   1  n_aux_top_n n_aux_cm vdd vdd
-    n_aux_cm_tail             nfet_01v8      2    1    1   1  n_aux_cm_tail vbn vss vss
-    n_aux_cm_sense_p          nfet_01v8_lvt  1    0.5  1   1  n_aux_cm_dump gate_n_p n_aux_cm_tail vss
-    n_aux_cm_sense_n          nfet_01v8_lvt  1    0.5  1   1  n_aux_cm_dump gate_n_n n_aux_cm_tail vss
-    n_aux_cm_ref              nfet_01v8_lvt  2    0.5  2   1  n_aux_cm vbnc n_aux_cm_tail vss
-    n_aux_cm_diode            pfet_01v8_lvt  6    1    1   1  n_aux_cm n_aux_cm vdd vdd
-    n_aux_cm_dump_diode       pfet_01v8_lvt  6    1    1   1  n_aux_cm_dump n_aux_cm_dump vdd vdd
-    p_aux_tail                nfet_01v8      2    1    1   1  p_aux_tail vbn vss vss
-    p_aux_in_p                nfet_01v8_lvt  4    0.5  2   1  p_aux_fold_p top_p p_aux_tail vss
-    p_aux_in_n                nfet_01v8_lvt  4    0.5  2   1  p_aux_fold_n top_n p_aux_tail vss
-    d_p_aux_in                nfet_01v8_lvt  8    0.5  4   2  vss vss vss vss
-    p_aux_top_p               pfet_01v8      8    1    2   1  p_aux_fold_p vbp vdd vdd
-    p_aux_top_n               pfet_01v8      8    1    2   1  p_aux_fold_n vbp vdd vdd
-    p_aux_pcas_p              pfet_01v8_lvt  2    0.5  1   1  gate_p_p vbpc p_aux_fold_p vdd
-    p_aux_pcas_n              pfet_01v8_lvt  2    0.5  1   1  gate_p_n vbpc p_aux_fold_n vdd
-    p_aux_ncas_p              nfet_01v8      1    0.5  1   1  gate_p_p vbnc p_aux_bottom_p vss
-    p_aux_ncas_n              nfet_01v8      1    0.5  1   1  gate_p_n vbnc p_aux_bottom_n vss
-    p_aux_sink_p              nfet_01v8      1    0.5  1   1  p_aux_bottom_p p_aux_cm vss vss
-    p_aux_sink_n              nfet_01v8      1    0.5  1   1  p_aux_bottom_n p_aux_cm vss vss
-    p_aux_cm_tail             pfet_01v8      8    1    2   1  p_aux_cm_tail vbp vdd vdd
-    p_aux_cm_sense_p          pfet_01v8_lvt  1    0.5  1   1  p_aux_cm_dump gate_p_p p_aux_cm_tail p_aux_cm_tail
-    p_aux_cm_sense_n          pfet_01v8_lvt  1    0.5  1   1  p_aux_cm_dump gate_p_n p_aux_cm_tail p_aux_cm_tail
-    p_aux_cm_ref              pfet_01v8_lvt  2    0.5  2   1  p_aux_cm vbpc p_aux_cm_tail p_aux_cm_tail
-    p_aux_cm_diode            nfet_01v8      1    0.5  1   1  p_aux_cm p_aux_cm vss vss
-    p_aux_cm_dump_diode       nfet_01v8      1    0.5  1   1  p_aux_cm_dump p_aux_cm_dump vss vss
+# devices, sizes and nets come from the schematic's netlist (make netlists)
+set netlist build/netlist/ota1.spice
+
+# layout units of each device in drawing order, the refresh switches after them with one each;
+# d_ devices are dummies, which the schematic leaves out
+set units {
+    m_tail 2  m_in_p 4  m_in_n 4  d_in 2
+    m_long_n_src 1  m_long_n_diode 1  m_long_p_src 1  m_long_p_diode 1
+    m_sink_p 4  m_sink_n 4  m_sink_cm_p 4  m_sink_cm_n 4  d_sink 4
+    m_ncas_p 1  m_ncas_n 1  m_pcas_p 1  m_pcas_n 1  m_top_p 4  m_top_n 4  d_top 2
+    n_aux_tail 1  n_aux_in_p 1  n_aux_in_n 1  d_n_aux_in 2  n_aux_sink_p 1  n_aux_sink_n 1
+    n_aux_ncas_p 1  n_aux_ncas_n 1  n_aux_pcas_p 1  n_aux_pcas_n 1  n_aux_top_p 1  n_aux_top_n 1
+    n_aux_cm_tail 1  n_aux_cm_sense_p 1  n_aux_cm_sense_n 1  n_aux_cm_ref 1  n_aux_cm_diode 1
+    n_aux_cm_dump_diode 1
+    p_aux_tail 1  p_aux_in_p 1  p_aux_in_n 1  d_p_aux_in 2  p_aux_top_p 1  p_aux_top_n 1
+    p_aux_pcas_p 1  p_aux_pcas_n 1  p_aux_ncas_p 1  p_aux_ncas_n 1  p_aux_sink_p 1  p_aux_sink_n 1
+    p_aux_cm_tail 1  p_aux_cm_sense_p 1  p_aux_cm_sense_n 1  p_aux_cm_ref 1  p_aux_cm_diode 1
+    p_aux_cm_dump_diode 1
 }
 
-# refresh switches of the cmfb, one nmos and one pmos for each
-foreach side {p n} {
-    foreach {node target phase} [list refresh_out_$side out$side phi1 refresh_ctrl_$side cmfb phi1 \
-                                     refresh_out_$side vcm phi2 refresh_ctrl_$side vbnl phi2] {
-        lappend devices s_${node}_${phase}_n nfet_01v8_lvt 0.42 0.15 1 1 $node $phase $target vss
-        lappend devices s_${node}_${phase}_p pfet_01v8_lvt 0.42 0.35 1 1 $node ${phase}_n $target vdd
+# dummies: model, total W, L, fingers, drain gate source body
+set dummies {
+    d_in        {pfet_01v8_lvt  24  0.5   4  tail tail tail tail}
+    d_sink      {nfet_01v8      20  5     4  vss vss vss vss}
+    d_top       {pfet_01v8      64  2     8  vdd vdd vdd vdd}
+    d_n_aux_in  {pfet_01v8_lvt  8   0.35  4  n_aux_tail n_aux_tail n_aux_tail n_aux_tail}
+    d_p_aux_in  {nfet_01v8_lvt  8   0.5   4  vss vss vss vss}
+}
+
+# one line per kit device: name, then its nets, then the model and its parameters
+proc read_netlist {path} {
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set found {}
+    foreach line $lines {
+        if {![regexp -nocase {^x(\S+)\s+(.*?)\s+sky130_fd_pr__(\S+)\s+(.*)$} $line -> name nets model parameters]} {
+            continue
+        }
+        set values {}
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $parameters] {
+            dict set values [string tolower $key] $value
+        }
+        dict set found [string tolower $name] [list [string tolower $model] $nets $values]
+    }
+    if {![dict size $found]} {error "no kit devices in $path"}
+    return $found
+}
+
+set schematic [read_netlist $netlist]
+set capacitors {}
+dict for {name entry} $schematic {
+    lassign $entry model nets values
+    if {$model eq "cap_mim_m3_1"} {
+        lappend capacitors $name [dict get $values w] [dict get $values l] {*}$nets
+    } elseif {[string match s_* $name]} {
+        dict set units $name 1
+    } elseif {![dict exists $units $name]} {
+        error "$name of the schematic has no place in the layout"
     }
 }
 
-# capacitors: name, W, L, top plate, bottom plate
-set capacitors {
-    c_comp_p_p     3    3    gate_p_p vdd
-    c_comp_p_n     3    3    gate_p_n vdd
-    c_feed_n_p     5    5    n_aux_cm gate_n_p
-    c_feed_n_n     5    5    n_aux_cm gate_n_n
-    c_load_p       10   10   outp vss
-    c_load_n       10   10   outn vss
-    c_sense_p      8.5  8.5  cmfb outp
-    c_sense_n      8.5  8.5  cmfb outn
-    c_refresh_p    5    5    refresh_ctrl_p refresh_out_p
-    c_refresh_n    5    5    refresh_ctrl_n refresh_out_n
+# name, model, total W, L, fingers, units, drain gate source body
+set devices {}
+dict for {name count} $units {
+    if {[dict exists $dummies $name]} {
+        lassign [dict get $dummies $name] model width length fingers
+        set nets [lrange [dict get $dummies $name] 4 end]
+    } else {
+        lassign [dict get $schematic $name] model nets values
+        lassign [list [dict get $values w] [dict get $values l] [dict get $values nf]] width length fingers
+    }
+    lappend devices $name $model $width $length $fingers $count {*}$nets
 }
 
 # rows from top to bottom, one unit of a device per entry; matched groups are common-centroid

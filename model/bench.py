@@ -1,6 +1,8 @@
-"""Model benches: SNDR at the judged tone, and agreement with the transistor modulator.
+"""Model benches: SNDR at the judged tone, and the whole-circuit run beside the model.
 
 Run by signoff as command benches at each corner; they print figures as name = number.
+The modulator bench runs the transistor deck once and the model at the same corner
+and input, so its record serves the function, start-up, power and agreement rows.
 """
 
 import argparse
@@ -27,7 +29,8 @@ CLOCKS = 200
 def corner_model():
     """The loop of this corner, and the parameters that went into it."""
     text = open(os.path.join(blocks.ROOT, "circuits", "modulator.spice")).read()
-    sizes, parasitic, signs = netlist.loop_capacitors(text)
+    loads = open(os.path.join(blocks.ROOT, "benches", "loads.sp")).read()
+    sizes, parasitic, signs = netlist.loop_capacitors(text, loads)
     farads = blocks.capacitances(sorted(set(sizes.values())))
     caps = {role: farads[size] for role, size in sizes.items()}
     figures = {"ota1": blocks.ota1(), "ota2": blocks.ota2(), "comparator": blocks.comparator()}
@@ -53,11 +56,13 @@ def model_mean(model, seed=SEEDS[0]):
     return bitstream.weighted_mean(loop.modulate(x, model, seed)[SKIP:])
 
 
-def transistor_mean():
-    blocks.bench("modulator.sp")
+def transistor_run():
+    """Supply power, weighted mean, error and start-up of the whole-circuit deck."""
+    power = blocks.require(blocks.bench("modulator.sp"), ["power_uw", "ref_power_uw"], "modulator")
     record = bitstream.read_record(os.path.join(os.environ["SIGNOFF_DIR"], "modulator.txt"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return bitstream.measure(record, vdd, PERIOD, START, SAMPLE_OFFSET, SKIP, CLOCKS, AGREEMENT_INPUT, 0.02)["weighted_mean"]
+    figures = bitstream.measure(record, vdd, PERIOD, START, SAMPLE_OFFSET, SKIP, CLOCKS, AGREEMENT_INPUT, 0.02)
+    return {**power, **figures}
 
 
 def show(figures):
@@ -67,19 +72,20 @@ def show(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("sndr", "agreement"))
+    parser.add_argument("bench", choices=("sndr", "modulator"))
     arguments = parser.parse_args(argv)
     try:
-        model, used = corner_model()
-        show(used)
         if arguments.bench == "sndr":
+            model, used = corner_model()
+            show(used)
             sndr, noise, mean = judged_sndr(model)
             show({"inband_noise_uv": noise * 1e6, "output_offset_pct": 100 * mean, "sndr_db": sndr})
         else:
+            measured = transistor_run()
+            show(measured)
+            model, _ = corner_model()
             ideal = model_mean(model)
-            measured = transistor_mean()
-            show({"model_mean": ideal, "transistor_mean": measured,
-                  "mean_delta_pct": 100 * abs(ideal - measured)})
+            show({"model_mean": ideal, "mean_delta_pct": 100 * abs(ideal - measured["weighted_mean"])})
     except (blocks.SimulationError, netlist.NetlistError, spectrum.BadRecord, bitstream.BadRecord, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

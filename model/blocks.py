@@ -38,9 +38,14 @@ def simulate(name, body):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n" + absolute(rest))
+    return run(path, folder)
+
+
+def run(path, folder):
+    """Run a written deck in folder, one thread, and return the figures that it prints."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    log = os.path.join(folder, f"{name}.log")
+    log = path[:-3] + ".log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = open(log).read()

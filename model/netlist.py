@@ -1,4 +1,4 @@
-"""The loop's capacitors and their wiring, read from the top-level SPICE netlist."""
+"""The loop's capacitors and their wiring, read from the top-level SPICE netlist and its estimated loads."""
 
 import re
 
@@ -78,37 +78,51 @@ def branch_sign(cells, cell, capacitor, source_nets, ground_nets):
     return 1 if source[-1] == ground[-1] else -1
 
 
-def loop_capacitors(text):
+def loads(text):
+    """Farads of estimated load on each port of the loop filter's load subcircuit."""
+    cells = subcircuits(text)
+    if "loop_filter_loads" not in cells:
+        raise NetlistError("no subcircuit loop_filter_loads")
+    found = {}
+    for fields in cells["loop_filter_loads"]:
+        if fields[0].lower().startswith("c"):
+            found[fields[1]] = found.get(fields[1], 0.0) + spice_number(fields[3])
+    return found
+
+
+def loop_capacitors(text, loads_text):
     """The loop's capacitor instances by role, their parasitics, and the wiring signs of integrator 1."""
     cells = subcircuits(text)
     for cell in ("integrator1", "integrator2", "summer"):
         if cell not in cells:
             raise NetlistError(f"no subcircuit {cell}")
-    first = capacitors(cells, "integrator1")
-    second = capacitors(cells, "integrator2")
-    summer = capacitors(cells, "summer")
+    tables = {cell: capacitors(cells, cell) for cell in ("integrator1", "integrator2", "summer")}
     roles = {
         "cs1": ("integrator1", "xcs1p"), "ci1": ("integrator1", "xci1p"), "cg": ("integrator1", "xcgp"),
         "cs2": ("integrator2", "xcs2p"), "ci2": ("integrator2", "xci2p"),
         "cx": ("summer", "xcxp"), "c1": ("summer", "xc1p"), "c2": ("summer", "xc2p"),
     }
-    tables = {"integrator1": first, "integrator2": second, "summer": summer}
     mim = {}
     for role, (cell, name) in roles.items():
         if name not in tables[cell] or len(tables[cell][name]) != 3:
             raise NetlistError(f"{cell}: no MIM capacitor {name}")
         mim[role] = tables[cell][name][1:]
 
-    # plain capacitors on the nets that each role's equations use
-    def plain(table, nets):
-        return sum(entry[1] for entry in table.values() if len(entry) == 2 and entry[0][0] in nets)
+    # estimated loads on the nets that each role's equations use
+    load = loads(loads_text)
+
+    def plain(*nets):
+        missing = [net for net in nets if net not in load]
+        if missing:
+            raise NetlistError(f"loop_filter_loads: no load on {', '.join(missing)}")
+        return sum(load[net] for net in nets)
 
     parasitic = {
-        "vg1": plain(first, ("vg1p", "t1p")),
-        "i1": plain(first, ("i1p",)) + plain(second, ("s2p",)),
-        "vg2": plain(second, ("vg2p",)),
-        "i2": plain(second, ("i2p",)),
-        "sum": plain(summer, ("sump",)),
+        "vg1": plain("vg1p", "t1p"),
+        "i1": plain("i1p", "s2p"),
+        "vg2": plain("vg2p"),
+        "i2": plain("i2p"),
+        "sum": plain("sump"),
     }
     signs = {
         "input": branch_sign(cells, "integrator1", "xcs1p", ("xp", "xn"), ("vg1p", "vg1n")),

@@ -25,14 +25,10 @@ xci1p vg1p i1p sky130_fd_pr__cap_mim_m3_1 W=22.2
 xsgp_in i2p sgp phi1 phi1_n vdd vss tgate_mid
 xsgp_vg tgp {ground} phi2e phi2e_n vdd vss tgate_ns
 xcgp tgp sgp sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58 MF=1
-cw_vg1p vg1p vss 5f
-cw_t1p t1p vss 2f
-cbp_i1p i1p vss 22f
 .ends
 .subckt integrator2 i1p i2p
 xcs2p t2p s2p sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
 xci2p vg2p i2p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-cbp_s2p s2p vss 2f
 .ends
 .subckt summer sump
 xcxp sump sxp sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1
@@ -40,11 +36,22 @@ xc1p sump sap sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1
 xc2p sump sbp sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 .ends
 """
+LOADS = """
+.subckt loop_filter_loads vg1p t1p i1p s2p vg2p i2p sump vss
+cw_vg1p vg1p vss 5f
+cw_t1p t1p vss 2f
+cbp_i1p i1p vss 22f
+cbp_s2p s2p vss 2f
+cw_vg2p vg2p vss 3f
+cbp_i2p i2p vss 22f
+cw_sump sump vss 3f
+.ends
+"""
 
 
 class Netlist(unittest.TestCase):
     def test_sizes_and_parasitics(self):
-        sizes, parasitic, signs = netlist.loop_capacitors(NETLIST.format(ground="vg1n"))
+        sizes, parasitic, signs = netlist.loop_capacitors(NETLIST.format(ground="vg1n"), LOADS)
         self.assertEqual(sizes["cs1"], (15.7, 15.7))
         self.assertEqual(sizes["ci1"], (22.2, 22.2))
         self.assertEqual(sizes["c2"], (9.85, 9.85))
@@ -52,20 +59,24 @@ class Netlist(unittest.TestCase):
         self.assertAlmostEqual(parasitic["i1"], 24e-15)
 
     def test_resonator_crossed(self):
-        signs = netlist.loop_capacitors(NETLIST.format(ground="vg1n"))[2]
+        signs = netlist.loop_capacitors(NETLIST.format(ground="vg1n"), LOADS)[2]
         self.assertEqual(signs, {"input": 1, "resonator": -1})
 
     def test_resonator_uncrossed(self):
-        signs = netlist.loop_capacitors(NETLIST.format(ground="vg1p"))[2]
+        signs = netlist.loop_capacitors(NETLIST.format(ground="vg1p"), LOADS)[2]
         self.assertEqual(signs["resonator"], 1)
 
     def test_missing_capacitor(self):
         with self.assertRaises(netlist.NetlistError):
-            netlist.loop_capacitors(NETLIST.format(ground="vg1n").replace("xc2p", "xc3p"))
+            netlist.loop_capacitors(NETLIST.format(ground="vg1n").replace("xc2p", "xc3p"), LOADS)
+
+    def test_missing_load(self):
+        with self.assertRaises(netlist.NetlistError):
+            netlist.loop_capacitors(NETLIST.format(ground="vg1n"), LOADS.replace("cw_vg2p vg2p vss 3f\n", ""))
 
     def test_multiplied_capacitor(self):
         with self.assertRaises(netlist.NetlistError):
-            netlist.loop_capacitors(NETLIST.format(ground="vg1n").replace("W=2.1 L=2.1 MF=1", "W=2.1 L=2.1 MF=2"))
+            netlist.loop_capacitors(NETLIST.format(ground="vg1n").replace("W=2.1 L=2.1 MF=1", "W=2.1 L=2.1 MF=2"), LOADS)
 
 
 class Noise(unittest.TestCase):
