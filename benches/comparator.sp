@@ -1,10 +1,6 @@
-comparator: offset by a slow ramp, and decision time at 1 mV overdrive, at the loop's own clock timing
+comparator: offset by bisection, and decision time at 1 mV overdrive, at the loop's own clock timing
 
 .param period=195.3125n start=20n
-.param ramp_clocks=75
-.param ramp_start={start + 3*period}
-.param ramp_stop={ramp_start + ramp_clocks*period}
-.param ramp_span=15m
 .include ../circuits/modulator.spice
 
 * supplies, the comparator on its own source for its current
@@ -47,19 +43,17 @@ xload_dacp_b vcm load_dacp_b dacp dacp_n vdd 0 tgate_in
 xload_dacn_a vcm load_dacn_a dacn dacn_n vdd 0 tgate_in
 xload_dacn_b vcm load_dacn_b dacn dacn_n vdd 0 tgate_in
 
-* differential drive, changed in mid phi2: a ramp for the offset, then a square of 1 mV
-* about the offset
-vramp ramp 0 pwl(0 {-ramp_span} {ramp_start} {-ramp_span} {ramp_stop} {ramp_span})
+* differential drive, changed in mid phi2: a level set between clocks for the offset,
+* then a square of 1 mV about the offset
 vsquare square 0 pulse(-1 1 {start + 150n} 1n 1n {period - 1n} {2*period})
-vramp_gain ramp_gain 0 dc 1
 vsquare_gain square_gain 0 dc 0
 vcentre centre 0 dc 0
-bdrive drive 0 v = v(ramp)*v(ramp_gain) + v(square)*v(square_gain) + v(centre) + v(level)*v(level_trim) + v(common_trim)
+bdrive drive 0 v = v(square)*v(square_gain) + v(centre) + v(level)*v(level_trim) + v(common_trim)
 vlevel_trim level_trim 0 dc 0
 vcommon_trim common_trim 0 dc 0
 
 * plate levels as in the loop, x at 0.2 V and i1 at +0.3 V for the first five decisions,
-* then -0.3 V, with i2 cancelling them at the summing node; off during the ramp
+* then -0.3 V, with i2 cancelling them at the summing node; off during the bisection
 vlevel level 0 pwl(0 1 {start + 150n + 4*period} 1 {start + 151n + 4*period} -1)
 vlevel_gain level_gain 0 dc 0
 bx_p source_xp 0 v = {vdd/2} + (v(drive) + 0.2*v(level_gain))/2
@@ -92,35 +86,70 @@ xdut sump sumn latch d d_n vdd_cmp 0 comparator
 set num_threads=1
 save vdd latch d sump sumn drive phi2e i(vcmp)
 
-* offset from the ramp, plates at equal levels, halfway between the last two clocks
-tran 0.1n 15.4u 0 2n
+* offset by bisection of the drive, 15 mV either side, one decision a clock: the drive is
+* set in mid phi2, the summing node tracks it in the next phi1 and the latch decides on it
+let span = 15m
+let lower = -span
+let upper = span
+let bracketed = 1
+alter vcentre dc = $&lower
+stop when time > 755.9375n
+tran 0.1n 2.62u 0 2n
 meas tran supply find v(vdd) at=10n
 let half = supply/2
-let ramp_begin = 3*195.3125n
-meas tran flip when v(d)=$&half rise=1 from=$&ramp_begin
-let search = flip - 10n
-meas tran edge when v(latch)=$&half rise=1 from=$&search
-let decision = edge - 0.1n
-let previous = decision - 195.3125n
-let earlier = decision - 10*195.3125n
 let difference = v(sump) - v(sumn)
-meas tran input_after find difference at=$&decision
-meas tran input_before find difference at=$&previous
-meas tran source_after find v(drive) at=$&decision
-meas tran source_before find v(drive) at=$&previous
-let input = (input_after + input_before)/2
-let source = (source_after + source_before)/2
-meas tran input_earlier find difference at=$&earlier
-meas tran source_earlier find v(drive) at=$&earlier
-let offset_mv = 1000*input
-let network_gain = (input - input_earlier)/(source - source_earlier)
-print offset_mv network_gain
+meas tran edge when v(latch)=$&half rise=last
+let before = edge - 0.1n
+meas tran input_lower find difference at=$&before
+if v(d)[length(v(d)) - 1] gt half
+  let bracketed = 0
+end
+alter vcentre dc = $&upper
+delete all
+stop when time > 951.25n
+resume
+let difference = v(sump) - v(sumn)
+meas tran edge when v(latch)=$&half rise=last
+let before = edge - 0.1n
+meas tran input_upper find difference at=$&before
+if v(d)[length(v(d)) - 1] lt half
+  let bracketed = 0
+end
+let network_gain = (input_upper - input_lower)/(upper - lower)
+let pause = 951.25n
+repeat 8
+  let centre = (lower + upper)/2
+  alter vcentre dc = $&centre
+  let pause = pause + 195.3125n
+  delete all
+  stop when time > $&pause
+  resume
+  let difference = v(sump) - v(sumn)
+  meas tran edge when v(latch)=$&half rise=last
+  let before = edge - 0.1n
+  meas tran input find difference at=$&before
+  if v(d)[length(v(d)) - 1] gt half
+    let upper = centre
+    let input_upper = input
+  else
+    let lower = centre
+    let input_lower = input
+  end
+end
+delete all
+resume
+let offset = (input_lower + input_upper)/2
+let offset_mv = 1000*offset
+let source = (lower + upper)/2
+* no offset where the span does not hold the flip
+if bracketed gt 0.5
+  print offset_mv network_gain
+end
 set gain = $&network_gain
 set centre = $&source
-set offset = $&input
+set offset = $&offset
 
 * plate levels on, drive at the offset: what the levels leave at the summing node
-alter vramp_gain dc = 0
 alter vlevel_gain dc = 1
 alter vcentre dc = $centre
 tran 0.05n 2.2u 0 0.5n

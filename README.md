@@ -37,10 +37,15 @@ Block diagram
 | clkgen | non-overlapping phases with early phases, the comparator clock and the DAC gating |
 | tgate_in, tgate_mid, tgate_n, tgate_ns | transmission gates of kit devices, one cell per size |
 
-Leaf cells are xschem schematics in circuits/, each typed out by the script
-of the same name, which gives the reason for every size. The top level,
-circuits/modulator.spice, is hand-written SPICE with the cap_mim_m3_1
-capacitors and estimated bottom-plate and wire loads.
+Leaf cells are xschem schematics in circuits/, drawn as circuit diagrams
+with the reason for every size beside its device and the expected node
+voltages and branch currents beside the main nodes; they are edited in
+xschem or by hand, and `make netlists` writes their netlists. The top level,
+circuits/modulator.spice, is hand-written SPICE that holds only the leaf
+cells and kit devices (cap_mim_m3_1 capacitors and the preset switches).
+The estimated bottom-plate and wire loads of the top level are the
+subcircuit loop_filter_loads in benches/loads.sp, which every bench of the
+loop includes.
 
 The sinc3 decimator, rtl/sinc3.sv, divides the bitstream by 16 into 13-bit
 words at 320 kHz on the modulator clock. The Python model of errors and
@@ -51,8 +56,9 @@ row.
 OTA1 layout
 -----------
 
-OTA1 is drawn by layout/ota1.tcl, a Magic script that places the kit's own
-device generators in rows from a table of the schematic's devices and wires
+OTA1 is drawn by layout/ota1.tcl, a Magic script that reads the devices,
+sizes and nets of the schematic's netlist, places the kit's own device
+generators in rows and wires
 each row through a metal2 channel beneath it, with metal4 spines at the
 right. The input pair is common-centroid (ABBAABBA) with dummies at both
 ends; the sinks and the top sources are interdigitated the same way with
