@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand calculation, the SKY130 model cards and
 behavioural runs of the loop equations. A second review of the plan added the
-decimator case R9, and a review of the built schematics added R10 to R13. The
-table keeps each failing case, its severity, the fix taken into the design and
+decimator case R9, and a review of the built schematics added R10 to R13.
+A review of the plan's steps beyond the specification, by hand calculation
+alone, added B1 to B5. The table keeps each failing case, its severity, the fix taken into the design and
 the test or run that covers it. The recorded results follow the table.
 
 .. list-table::
@@ -135,6 +136,52 @@ the test or run that covers it. The recorded results follow the table.
      - Gear at reltol=3e-4 with the KLU solver and a largest step of 10 ns,
        once the comparator no longer needs reltol=1e-4.
      - The modulator bench's run time at each corner in the sign-off run.
+   * - B1
+     - A sensor mode made by the decimator ratio alone keeps the noise
+       zeros near 20 kHz, outside its 10 kHz band, and gives about 76 dB
+       against 85 dB at tt.
+     - high
+     - The sensor pin also turns the resonator off, so both zeros sit at
+       DC. Not built yet: the modes come with their own step.
+     - The model in the sensor mode at every corner, resonator on and off,
+       and the transistor modulator with the resonator off.
+   * - B2
+     - Power-down leaves the bench's iref, the vcmi divider and the
+       comparator's preamplifier on, about 17 uA against 1 uA.
+     - high
+     - In power-down iref is off and tied to vss, and the divider and the
+       preamplifier's tail get series switches. Not built yet, as B1.
+     - A power-down transient at tt and ff_cold printing the supply, iref,
+       divider and preamplifier currents.
+   * - B3
+     - The merged whole-circuit bench leaves the locked agreement row, which
+       read model_agreement, without a figure, and each drawn leaf adds CI
+       time.
+     - high
+     - The locked row reads modulator.mean_delta_pct. One whole-circuit run
+       a corner serves the function, start-up, power and agreement rows;
+       the comparator finds its offset by bisection.
+     - CI's time and each configuration's time in the README, before and
+       after.
+   * - B4
+     - The 19 ideal load capacitors of circuits/modulator.spice would fail
+       the assembled layout's LVS.
+     - medium
+     - The loads live in the subcircuit loop_filter_loads of
+       benches/loads.sp, which the benches include; modulator.spice holds
+       only cells and kit devices.
+     - The unit test of the loads, which reads the whole-circuit deck and
+       checks a load on vg1p/n, vg2p/n, the integrator outputs and sump/n.
+   * - B5
+     - Start-up is 4.69 us of its 5 us at ff_cold, because the
+       switched-capacitor CMFB corrects about a quarter of its error a
+       clock from a discharged control node.
+     - medium
+     - A preset, held by the host for a fixed time after power-up, holds
+       each OTA's outputs at vcm and its CMFB control node at its
+       reference.
+     - The modulator bench's start-up figure at every corner, 4 us or
+       less.
 
 Recorded results
 ----------------
