@@ -31,7 +31,7 @@ build/cells/%.spice: build/netlist/%.spice
 # drawn blocks
 layout: build/layout/ota1.gds build/layout/ota1_merged.spice
 
-build/layout/ota1.gds: layout/ota1.tcl
+build/layout/ota1.gds: layout/ota1.tcl build/netlist/ota1.spice
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl > build/layout/ota1.log 2>&1 < /dev/null

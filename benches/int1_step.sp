@@ -49,7 +49,7 @@ bshiftn shiftn 0 v = v(xloop.vcmi) - (v(i1p) - v(i1n)) / 2
 xrstp vg1p shiftp rst rst_n vdd 0 tgate_n
 xrstn vg1n shiftn rst rst_n vdd 0 tgate_n
 
-xloop xp xn vrefp vrefn vcm iref clk d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd 0 loop_filter
+xloop xp xn vrefp vrefn vcm iref clk 0 d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd 0 loop_filter
 xloads xloop.xint1.s1p xloop.xint1.s1n xloop.xint1.t1p xloop.xint1.t1n i1p i1n vg1p vg1n
 + xloop.xint2.s2p xloop.xint2.s2n i2p i2n xloop.xint2.vg2p xloop.xint2.vg2n xloop.xsum.sbp xloop.xsum.sbn
 + sump sumn xloop.vcmi 0 loop_filter_loads

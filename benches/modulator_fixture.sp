@@ -16,11 +16,15 @@ rxp xp0 xp 200
 vxn0 xn0 0 pwl(0 0 0.5u {vdd/2 - 0.1})
 rxn xn0 xn 200
 
+* preset from the host, high with the supply and for 1 us after it is up
+vpreset0 preset0 0 pwl(0 0 0.5u {vdd} 1.5u {vdd} 1.501u 0)
+rpreset preset0 preset 100
+
 * 5.12 MHz clock, 1 ns edges, starting once the supply is up
 vclk0 clk0 0 pulse(0 {vdd} {start} 1n 1n {period/2 - 1n} {period})
 rclk clk0 clk 100
 
-xmod xp xn vrefp vrefn vcm iref clk d vdd 0 modulator
+xmod xp xn vrefp vrefn vcm iref clk preset d vdd 0 modulator
 xloads xmod.xloop.xint1.s1p xmod.xloop.xint1.s1n xmod.xloop.xint1.t1p xmod.xloop.xint1.t1n
 + xmod.i1p xmod.i1n xmod.vg1p xmod.vg1n xmod.xloop.xint2.s2p xmod.xloop.xint2.s2n xmod.i2p xmod.i2n
 + xmod.xloop.xint2.vg2p xmod.xloop.xint2.vg2n xmod.xloop.xsum.sbp xmod.xloop.xsum.sbn xmod.sump xmod.sumn

@@ -19,7 +19,7 @@ rphi1n phi1ns phi1_n 100
 rphi2 phi2s phi2 100
 rphi2n phi2ns phi2_n 100
 
-xdut inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd vss ota1
+xdut inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vss vdd vss ota1
 
 * cmfb control held for .op and .ac at the value the clocked transient reached
 laid xdut.cmfb aidc {aid}

@@ -31,7 +31,7 @@ vrefn refn_source 0 dc {vdd/2} ac 0 180 pwl(0 {vdd/2} {step_start} {vdd/2} {step
 rrefp refp_source refp 500
 rrefn refn_source refn 500
 
-xdut inp inn dut_outp dut_outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd 0 ota2
+xdut inp inn dut_outp dut_outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n 0 vdd 0 ota2
 
 * main loop break, the n side is reversed so that equal sources inject differentially
 vinjp outp dut_outp dc 0 ac 0

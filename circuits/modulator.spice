@@ -4,9 +4,9 @@
 * capacitor feeds its OTA's inn and the integrating capacitor runs from outp to inn;
 * every MIM has its bottom plate (c1, the second node) on the driven side
 
-.subckt integrator1 xp xn vrefp vrefn vcm vcmi i1p i1n i2p i2n vbn vbnc vbp vbpc
+.subckt integrator1 xp xn vrefp vrefn vcm vcmi i1p i1n i2p i2n vbn vbnc vbp vbpc preset
 + phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n dacp dacp_n dacn dacn_n vg1p vg1n vdd vss
-xota1 vg1n vg1p i1p i1n vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd vss ota1
+xota1 vg1n vg1p i1p i1n vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n preset vdd vss ota1
 
 * sampling and dac, 0.5 pF
 xs1p_in xp s1p phi1 phi1_n vdd vss tgate_in
@@ -41,9 +41,9 @@ xsgn_vg tgn vg1p phi2e phi2e_n vdd vss tgate_ns
 xcgn tgn sgn sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58 MF=1
 .ends
 
-.subckt integrator2 i1p i1n i2p i2n vcm vcmi vbn vbnc vbp vbpc
+.subckt integrator2 i1p i1n i2p i2n vcm vcmi vbn vbnc vbp vbpc preset
 + phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n vdd vss
-xota2 vg2n vg2p i2p i2n vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd vss ota2
+xota2 vg2n vg2p i2p i2n vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n preset vdd vss ota2
 
 * sampling, 0.1 pF
 xs2p_in i1p s2p phi2 phi2_n vdd vss tgate_mid
@@ -90,17 +90,17 @@ xsumn_rst sumn vcm phi2e phi2e_n vdd vss tgate_mid
 
 * everything but the comparator, so that a bench can drive the bit itself;
 * the first integrator's virtual grounds are brought out for a bench's reset switches
-.subckt loop_filter xp xn vrefp vrefn vcm iref clk d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd vss
+.subckt loop_filter xp xn vrefp vrefn vcm iref clk preset d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd vss
 xbias iref vbn vbnc vbp vbpc vcmi vdd vss bias
 xclk clk d phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n latch dacp dacp_n dacn dacn_n vdd vss clkgen
-xint1 xp xn vrefp vrefn vcm vcmi i1p i1n i2p i2n vbn vbnc vbp vbpc
+xint1 xp xn vrefp vrefn vcm vcmi i1p i1n i2p i2n vbn vbnc vbp vbpc preset
 + phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n dacp dacp_n dacn dacn_n vg1p vg1n vdd vss integrator1
-xint2 i1p i1n i2p i2n vcm vcmi vbn vbnc vbp vbpc
+xint2 i1p i1n i2p i2n vcm vcmi vbn vbnc vbp vbpc preset
 + phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n vdd vss integrator2
 xsum xp xn i1p i1n i2p i2n vcm sump sumn phi1 phi1_n phi2 phi2_n phi2e phi2e_n vdd vss summer
 .ends
 
-.subckt modulator xp xn vrefp vrefn vcm iref clk d vdd vss
-xloop xp xn vrefp vrefn vcm iref clk d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd vss loop_filter
+.subckt modulator xp xn vrefp vrefn vcm iref clk preset d vdd vss
+xloop xp xn vrefp vrefn vcm iref clk preset d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd vss loop_filter
 xcmp sump sumn latch d d_n vdd vss comparator
 .ends

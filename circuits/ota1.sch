@@ -19,6 +19,7 @@ C {ipin.sym} 150 480 0 0 {name=p10 lab=phi1}
 C {ipin.sym} 150 520 0 0 {name=p11 lab=phi1_n}
 C {ipin.sym} 150 560 0 0 {name=p12 lab=phi2}
 C {ipin.sym} 150 600 0 0 {name=p13 lab=phi2_n}
+C {ipin.sym} 150 640 0 0 {name=p16 lab=preset}
 C {iopin.sym} 40 0 0 1 {name=p14 lab=vdd}
 C {iopin.sym} 40 1440 0 1 {name=p15 lab=vss}
 N 40 0 4600 0 {}
@@ -812,3 +813,42 @@ C {lab_pin.sym} 3620 1170 0 0 {name=l135 lab=vdd}
 N 3710 1140 3710 1120 {}
 N 3710 1200 3710 1220 {}
 T {minimum, slow node} 3700 1198 0 1 0.2 0.2 {}
+
+T {preset} 4060 80 0 0 0.3 0.3 {}
+T {high from power-up until the bias has settled} 4060 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4180 220 0 0 {name=s_preset_outp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 4200 190 4200 160 {}
+N 4200 160 4280 160 {}
+C {lab_pin.sym} 4280 160 0 1 {name=l140 lab=outp}
+N 4200 250 4200 280 {}
+N 4200 280 4280 280 {}
+C {lab_pin.sym} 4280 280 0 1 {name=l141 lab=vcm}
+N 4160 220 4100 220 {}
+C {lab_pin.sym} 4100 220 0 0 {name=l142 lab=preset}
+N 4200 220 4240 220 {}
+C {lab_pin.sym} 4240 220 0 1 {name=l143 lab=vss}
+T {4/0.15: holds the outputs within a few mV of vcm} 4300 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4180 390 0 0 {name=s_preset_outn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 4200 360 4200 330 {}
+N 4200 330 4280 330 {}
+C {lab_pin.sym} 4280 330 0 1 {name=l144 lab=outn}
+N 4200 420 4200 450 {}
+N 4200 450 4280 450 {}
+C {lab_pin.sym} 4280 450 0 1 {name=l145 lab=vcm}
+N 4160 390 4100 390 {}
+C {lab_pin.sym} 4100 390 0 0 {name=l146 lab=preset}
+N 4200 390 4240 390 {}
+C {lab_pin.sym} 4240 390 0 1 {name=l147 lab=vss}
+T {4/0.15, as outp} 4300 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4180 560 0 0 {name=s_preset_cmfb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 4200 530 4200 500 {}
+N 4200 500 4280 500 {}
+C {lab_pin.sym} 4280 500 0 1 {name=l148 lab=cmfb}
+N 4200 590 4200 620 {}
+N 4200 620 4280 620 {}
+C {lab_pin.sym} 4280 620 0 1 {name=l149 lab=vbnl}
+N 4160 560 4100 560 {}
+C {lab_pin.sym} 4100 560 0 0 {name=l150 lab=preset}
+N 4200 560 4240 560 {}
+C {lab_pin.sym} 4240 560 0 1 {name=l151 lab=vss}
+T {minimum: the control node to its reference} 4300 540 0 0 0.2 0.2 {}

@@ -8,8 +8,8 @@ T {ota2: folded cascode with switched-capacitor cmfb} 0 -160 0 0 0.45 0.45 {}
 T {values at tt, 27 C, integrating phase} 0 -105 0 0 0.25 0.25 {}
 C {ipin.sym} 0 400 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 500 0 0 {name=p2 lab=inn}
-C {opin.sym} 2420 60 0 0 {name=p3 lab=outp}
-C {opin.sym} 2420 900 0 0 {name=p4 lab=outn}
+C {opin.sym} 2880 60 0 0 {name=p3 lab=outp}
+C {opin.sym} 2880 900 0 0 {name=p4 lab=outn}
 C {ipin.sym} 0 660 0 0 {name=p5 lab=vcm}
 C {ipin.sym} 0 840 0 0 {name=p6 lab=vbn}
 C {ipin.sym} 0 600 0 0 {name=p7 lab=vbnc}
@@ -19,11 +19,12 @@ C {ipin.sym} 0 690 0 0 {name=p10 lab=phi1}
 C {ipin.sym} 0 720 0 0 {name=p11 lab=phi1_n}
 C {ipin.sym} 0 750 0 0 {name=p12 lab=phi2}
 C {ipin.sym} 0 780 0 0 {name=p13 lab=phi2_n}
+C {ipin.sym} 0 810 0 0 {name=p16 lab=preset}
 C {iopin.sym} 0 0 0 1 {name=p14 lab=vdd}
 C {iopin.sym} 0 980 0 1 {name=p15 lab=vss}
 
-N 0 0 2420 0 {lab=vdd}
-N 0 980 2420 980 {lab=vss}
+N 0 0 2880 0 {lab=vdd}
+N 0 980 2880 980 {lab=vss}
 
 N 0 120 280 120 {lab=vbp}
 T {~0.68V} 30 100 0 0 0.25 0.25 {}
@@ -203,7 +204,7 @@ N 1520 60 1720 60 {lab=outp}
 N 1720 60 1900 60 {lab=outp}
 N 1900 60 2120 60 {lab=outp}
 N 2120 60 2330 60 {lab=outp}
-N 2330 60 2420 60 {lab=outp}
+N 2330 60 2880 60 {lab=outp}
 C {lab_pin.sym} 1480 60 0 0 {name=l21 lab=outp}
 N 1520 60 1520 240 {lab=outp}
 N 1520 300 1520 480 {lab=cmfb}
@@ -300,7 +301,7 @@ N 1520 900 1720 900 {lab=outn}
 N 1720 900 1900 900 {lab=outn}
 N 1900 900 2120 900 {lab=outn}
 N 2120 900 2330 900 {lab=outn}
-N 2330 900 2420 900 {lab=outn}
+N 2330 900 2880 900 {lab=outn}
 C {lab_pin.sym} 1480 900 0 0 {name=l39 lab=outn}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 660 0 0 {name=c_refresh_n model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
@@ -428,3 +429,42 @@ T {cmfb control} 1405 548 0 0 0.2 0.2 {}
 N 1390 480 1390 500 {lab=cmfb}
 N 1390 560 1390 570 {lab=vss}
 C {lab_pin.sym} 1390 570 0 0 {name=l63 lab=vss}
+
+T {preset} 2500 150 0 0 0.3 0.3 {}
+T {high from power-up until the bias has settled} 2500 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=s_preset_outp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2620 270 2620 240 {}
+N 2620 240 2700 240 {}
+C {lab_pin.sym} 2700 240 0 1 {name=l140 lab=outp}
+N 2620 330 2620 360 {}
+N 2620 360 2700 360 {}
+C {lab_pin.sym} 2700 360 0 1 {name=l141 lab=vcm}
+N 2580 300 2520 300 {}
+C {lab_pin.sym} 2520 300 0 0 {name=l142 lab=preset}
+N 2620 300 2660 300 {}
+C {lab_pin.sym} 2660 300 0 1 {name=l143 lab=vss}
+T {4/0.15: holds the outputs within a few mV of vcm} 2640 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 500 0 0 {name=s_preset_outn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2620 470 2620 440 {}
+N 2620 440 2700 440 {}
+C {lab_pin.sym} 2700 440 0 1 {name=l144 lab=outn}
+N 2620 530 2620 560 {}
+N 2620 560 2700 560 {}
+C {lab_pin.sym} 2700 560 0 1 {name=l145 lab=vcm}
+N 2580 500 2520 500 {}
+C {lab_pin.sym} 2520 500 0 0 {name=l146 lab=preset}
+N 2620 500 2660 500 {}
+C {lab_pin.sym} 2660 500 0 1 {name=l147 lab=vss}
+T {4/0.15, as outp} 2640 575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 700 0 0 {name=s_preset_cmfb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2620 670 2620 640 {}
+N 2620 640 2700 640 {}
+C {lab_pin.sym} 2700 640 0 1 {name=l148 lab=cmfb}
+N 2620 730 2620 760 {}
+N 2620 760 2700 760 {}
+C {lab_pin.sym} 2700 760 0 1 {name=l149 lab=vbn}
+N 2580 700 2520 700 {}
+C {lab_pin.sym} 2520 700 0 0 {name=l150 lab=preset}
+N 2620 700 2660 700 {}
+C {lab_pin.sym} 2660 700 0 1 {name=l151 lab=vss}
+T {minimum: the control node to its reference} 2640 775 0 0 0.2 0.2 {}

@@ -42,6 +42,11 @@ Pins
    * - clk
      - digital in
      - 5.12 MHz clock; phi1 runs while clk is high
+   * - preset
+     - digital in
+     - high from power-up until 1 us after the supply and iref are up; while
+       it is high each OTA's outputs are held at vcm and its CMFB control
+       node at its reference, and the clock may run or not
    * - d
      - digital out
      - bitstream, high for +1; the comparator decides at the end of phi1
@@ -305,9 +310,9 @@ The model (model/) runs the loop equations above clock by clock with the
 error and noise terms of the blocks, and takes every parameter from the
 netlists and from block testbenches that it runs at the corner, through the
 same PDK corner header and netlists as the sign-off run. The ``model`` bench
-prints its parameters and the SNDR, and the ``model_agreement`` bench runs
-the whole transistor modulator at the same corner and compares weighted
-means.
+prints its parameters and the SNDR, and the ``modulator`` bench runs the
+whole transistor modulator once, then the model at the same corner and
+input, and compares their weighted means.
 
 .. list-table::
    :header-rows: 1

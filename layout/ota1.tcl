@@ -3,7 +3,7 @@
 # devices, sizes and nets come from the schematic's netlist (make netlists)
 set netlist build/netlist/ota1.spice
 
-# layout units of each device in drawing order, the refresh switches after them with one each;
+# layout units of each device in drawing order, the refresh and preset switches after them with one each;
 # d_ devices are dummies, which the schematic leaves out
 set units {
     m_tail 2  m_in_p 4  m_in_n 4  d_in 2
@@ -93,6 +93,8 @@ foreach side {p n} {
         }
     }
 }
+lappend switches_p s_preset_outp
+lappend switches_n s_preset_outn s_preset_cmfb
 set rows [list \
     [list d_top m_top_p m_top_n m_top_n m_top_p m_top_p m_top_n m_top_n m_top_p d_top] \
     [list m_long_p_diode m_long_n_src n_aux_tail p_aux_cm_tail m_tail m_tail m_pcas_p m_pcas_n] \
@@ -170,10 +172,10 @@ proc channel_order {nets} {
 }
 
 set labelled {
-    inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd vss
+    inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n preset vdd vss
     cmfb gate_n_p gate_n_n gate_p_p gate_p_n n_aux_cm p_aux_cm fold_p fold_n top_p top_n
 }
-set ports {inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd vss}
+set ports {inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n preset vdd vss}
 
 # drawing grid and routing pitches, um
 set gap 1.4

@@ -6,6 +6,7 @@ and input, so its record serves the function, start-up, power and agreement rows
 """
 
 import argparse
+import concurrent.futures
 import os
 import sys
 
@@ -81,9 +82,13 @@ def main(argv=None):
             sndr, noise, mean = judged_sndr(model)
             show({"inband_noise_uv": noise * 1e6, "output_offset_pct": 100 * mean, "sndr_db": sndr})
         else:
-            measured = transistor_run()
+            # the block benches of the model run beside the whole-circuit deck, one ngspice each
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                transistors = pool.submit(transistor_run)
+                blocks_done = pool.submit(corner_model)
+                measured = transistors.result()
+                model, _ = blocks_done.result()
             show(measured)
-            model, _ = corner_model()
             ideal = model_mean(model)
             show({"model_mean": ideal, "mean_delta_pct": 100 * abs(ideal - measured["weighted_mean"])})
     except (blocks.SimulationError, netlist.NetlistError, spectrum.BadRecord, bitstream.BadRecord, ValueError) as error:

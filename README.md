@@ -142,13 +142,15 @@ matplotlib. On a fresh machine these two commands do all the set-up and run:
     make modulator    # the whole modulator at tt: weighted mean, error, start-up and power
     make test         # the project's tests, then signoff run on each configuration
 
-`make modulator` builds the netlists from the schematics and runs the
-modulator bench at the typical corner. `make test` also draws and extracts
-OTA1 (`make layout`), runs the unit tests,
-checks that every schematic is what its script types out, and runs
-`signoff run` whole on each configuration in signoff/, then prints
-signoff/pending. CI runs `.ci/run`, which installs what the tests use and
-calls `make test`.
+`make modulator` installs the Python packages, writes the netlists from
+the schematics, draws and extracts OTA1 (`make layout`), and runs the
+modulator bench at the typical corner: the whole-circuit deck once, then
+the model at the same corner and input. `make test` builds the same, checks
+the drain-voltage table of the OTA1 headroom deck against the OTA1 netlist,
+runs the unit tests and `signoff run` whole on each configuration in
+signoff/, then prints signoff/pending. CI runs `.ci/run`, which installs
+what the tests use, runs `make modulator` in a fresh clone of its own while
+`make test` runs, and fails if either fails.
 
 The whole-circuit bench simulates 230 clocks (45 us) with Gear integration
 at reltol=3e-4 and the KLU solver, which keep every comparator decision
