@@ -325,3 +325,57 @@ The first flow run stopped after synthesis with STA-0171, a syntax error:
 OpenSTA's Verilog reader does not take the ``signed`` keyword on an output
 declaration in the Yosys netlist. The word port is declared unsigned; its
 two's-complement coding is unchanged.
+
+Schematics that could not be edited
+-----------------------------------
+
+Each leaf schematic was typed out by a Python script of its own, one device
+to a row with labels on every pin, and a check refused any sheet that
+differed from its script's output, so no sheet could be opened and edited in
+xschem and none read as a circuit diagram. The scripts, their writer and the
+check were removed, and every sheet was redrawn in xschem's own format:
+supplies across the top and bottom, differential halves mirrored with the
+symbols' flip flag, wires between neighbouring pins, labels where a net runs
+far, and the operating point (tt, 27 C) beside the main nodes. Before any
+circuit change, at commit 795a6ce, the netlists that ``make netlists``
+writes from the redrawn sheets were compared with those of ec7c54f device
+by device (name, nets in pin order, model and every parameter) and by port
+order: ota1 77 devices, ota2 42, comparator 40, clkgen 139, bias 41 and the
+four switch cells 6, all 345 equal, with no net left unnamed. The OTA1
+layout, which now reads the schematic's netlist instead of a copy of the
+script's table, came out as the same GDS.
+
+Comparator offset found by a slow ramp
+--------------------------------------
+
+The comparator bench found the offset with a ramp of 30 mV over 75 clocks,
+15.4 us of transient at a 2 ns largest step, which took about 130 s for each
+of the 30 mismatch samples. The bench now bisects the drive: three clocks
+at -15 mV, one decision at -15 mV and one at +15 mV (which also give the
+network gain), then eight decisions each at the middle of the bracket, the
+drive being changed between clocks by stopping and resuming the transient.
+The bracket closes to 0.12 mV of drive (0.09 mV at the summing node),
+against 0.32 mV between the ramp's clocks. On mismatch sample 1 at tt the
+ramp gave -2.3116 mV in 132 s and the bisection -2.3104 mV in 52 s. The
+level-trim and 1 mV phases are unchanged.
+
+Start-up held back by the first integrator's common mode
+--------------------------------------------------------
+
+From the supply ramp, OTA1's control node starts discharged, its outputs
+rail near vdd, and the switched-capacitor CMFB takes back about a quarter of
+the error a clock, so start-up was 4.50 us at tt and 4.69 us at ff_cold. A
+preset input was added to both OTAs: while it is high, nfet switches hold
+the outputs at vcm and the CMFB control node at its reference (vbnl in OTA1,
+vbn in OTA2), so that the sense capacitors hold their final charge. The
+first try released it 0.3 us after the supply was up, before the bias cell
+had settled (vbpc reached its value near 0.8 us), and OTA1's outputs were
+kicked to 1.42 V at release: 3.13 us at tt on the schematic. Held until
+1 us after the supply is up, start-up was 1.37 us on the schematic. On the
+extracted OTA1 the 1/0.15 um output switches held the outputs only within
+47 mV of vcm against the amplifier's own current (2.15 us at tt); 4/0.15 um
+switches hold them within 1 mV and give 1.76 us. Switches that also held the
+virtual grounds at vcmi changed nothing and were left out, to keep the
+virtual grounds free of switches. An output switch of two fingers was drawn
+with one finger unconnected by the OTA1 layout script, which gives each
+switch one unit; the output switches are single fingers.
