@@ -12,6 +12,11 @@ cln outn vss 0.5p
 cvgp vgp vss 5f
 cvgn vgn vss 5f
 
+* gear, so that the clocked transient of an amplifier whose loops have failed (railed or
+* ringing outputs) still ends and the deck reports its gain; on a working amplifier the
+* figures are those of the trapezoidal rule
+.option method=gear
+
 .save v(outp) v(outn) v(vgp) v(vgn) v(inp) v(inn) v(xdut.cmfb) v(vbn) v(vcm) v(vcmi) v(offset) i(vtp) i(vtn)
 
 .control

@@ -23,7 +23,7 @@ LOOPS = {
     "cmfb": [("cmfb", ["fold_p", "fold_n"])],
 }
 AUX = ["boost_n", "boost_p", "aux_cmfb_n", "aux_cmfb_p"]
-INSTANCE = "xdut inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vdd vss ota1"
+INSTANCE = "xdut inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n vss vdd vss ota1"
 
 NETWORKS = {
     "integrating": """cs1p vgn vcmi 0.5p
@@ -133,6 +133,8 @@ print {name}_pm
 
 def deck(phase, header, cells, fixture, taps, vdd):
     lines = [f"ota1 loops in the {phase} phase", f".include {header}", cells]
+    if INSTANCE not in fixture:
+        raise blocks.SimulationError(f"the fixture has no line '{INSTANCE}' to open")
     fixture = fixture.replace("xdut.cmfb", f"tap_{taps['cmfb']}_a")
     pins = " ".join(f"tap_{taps[n]}_a tap_{taps[n]}_b" for sides in LOOPS.values() for n, _ in sides)
     lines.append(fixture.replace(INSTANCE, INSTANCE[:-len(" ota1")] + f" {pins} ota1_open"))

@@ -102,5 +102,7 @@ def ota2():
 
 
 def comparator():
-    return require(bench("comparator.sp"), ["offset_mv", "network_gain", "wrong_decisions", "overdrive_mv"],
-                   "comparator")
+    figures = require(bench("comparator.sp"), ["offset_mv", "network_gain", "wrong_decisions", "overdrive_mv"],
+                      "comparator")
+    figures.update(require(bench("comparator_noise.sp"), ["noise_uv"], "comparator_noise"))
+    return figures

@@ -67,7 +67,8 @@ def build(caps, parasitic, signs, figures, temp_c):
         raise ValueError("the comparator decided wrongly at its bench overdrive")
     offset = comparator["offset_mv"] * 1e-3 / to_y
     band = 2 * comparator["overdrive_mv"] * 1e-3 / to_y
-    used.update(offset_mv=comparator["offset_mv"], offset_y=offset, band_y=band)
+    used.update(offset_mv=comparator["offset_mv"], offset_y=offset, band_y=band,
+                comparator_noise_uv=comparator["noise_uv"])
 
     # sampled noise, differential: both sides, both phases
     def fs_rms(variance):
@@ -81,8 +82,10 @@ def build(caps, parasitic, signs, figures, temp_c):
     # Cg's noise enters with i2, Cs2's with i1, the summing node's at y
     noise_g = fs_rms(4 * noise.ktc(cg, temp_c))
     noise_i2 = fs_rms(4 * noise.ktc(cs2, temp_c))
+    # and the comparator's own preamplifier noise, at the same node
     summing = cx + c1 + c2 + parasitic["sum"]
-    noise_y = math.sqrt(4 * noise.ktc(summing, temp_c)) / to_y
+    comparator_noise = comparator["noise_uv"] * 1e-6
+    noise_y = math.sqrt(4 * noise.ktc(summing, temp_c) + comparator_noise ** 2) / to_y
     used.update(ktc_inband_uv=1e6 * math.sqrt(noise.in_band(input_ktc, OSR)),
                 ota1_folded_inband_uv=1e6 * math.sqrt(noise.in_band(ota_folded, OSR)))
 

@@ -13,7 +13,8 @@ FIGURES = {
     "ota1": {"dc_gain_db": 110.0, "crossover_mhz": 40.0, "feedback_factor": 0.57, "slew_v_us": 66.0,
              "inband_noise_uv": 12.7, "density_1k_nv": 135.0, "white_density_nv": 18.5},
     "ota2": {"dc_gain_db": 57.0, "crossover_mhz": 47.0, "slew_v_us": 20.0},
-    "comparator": {"offset_mv": 0.5, "network_gain": 0.78, "wrong_decisions": 0, "overdrive_mv": 1.0},
+    "comparator": {"offset_mv": 0.5, "network_gain": 0.78, "wrong_decisions": 0, "overdrive_mv": 1.0,
+                   "noise_uv": 300.0},
 }
 NETLIST = """
 .subckt integrator1 xp xn i2p i2n vg1p vg1n vcm vcmi
