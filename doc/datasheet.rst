@@ -165,11 +165,11 @@ integrator swing than the sets ahead of it, so it was kept.
 Performance
 -----------
 
-Every figure below comes from the sign-off run (``make test``, which runs
-``signoff run`` on signoff/bendsm.toml and signoff/ota1.toml) of commit
-175e946, whose circuits, benches and model are those described here. That
-run ended in SIGNOFF PASS for both configurations, every row met and all four
-planted faults caught. The source column says whether a figure comes from the
+Every figure below comes from the clean-clone CI run (``.ci/run``, whose
+``make test`` runs ``signoff run`` on signoff/bendsm.toml and
+signoff/ota1.toml) of commit e4bc292, whose circuits, benches and model are
+those described here. That run ended in SIGNOFF PASS for both
+configurations, every row met and all four planted faults caught. The source column says whether a figure comes from the
 model, the transistor schematic, or OTA1's extracted layout (Magic, C only).
 Blocks other than OTA1 are schematics with estimated wire loads.
 
@@ -184,27 +184,28 @@ Blocks other than OTA1 are schematics with estimated wire loads.
      - Source
    * - SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds
      - at least 72 dB
-     - 72.16 dB
-     - tt
+     - 72.43 dB
+     - ss_hot
      - model, extracted OTA1
    * - SNDR, stretch row
      - 78 dB, reported only
-     - 72.16 dB, not met
-     - tt
+     - 72.43 dB, not met
+     - ss_hot
      - model
    * - model against transistors, weighted mean at a quarter of full scale
      - at most 0.5% of full scale
      - 0.040%
-     - ff_cold
+     - tt, ff_cold
      - model and transistors
    * - weighted-mean error over 200 clocks, quarter of full scale
      - at most 1% of full scale
-     - 0.0099% at tt, 0.030% at every corner
-     - ff_cold
+     - 0.030% at tt, 0.030% at every corner
+     - tt, ff_cold
      - transistors, OTA1 extracted
    * - start-up, both integrator common modes within 20 mV
      - at most 5 us
-     - 4.69 us
+     - 2.54 us, 1.18 us at tt, with preset held until 1 us after the supply
+       is up
      - ff_cold
      - transistors, OTA1 extracted
    * - power at 1.8 V, bias current included
@@ -224,7 +225,7 @@ Blocks other than OTA1 are schematics with estimated wire loads.
      - extracted
    * - OTA1 unity-gain frequency
      - at least 30 MHz
-     - 61.2 MHz
+     - 60.9 MHz
      - ss_hot
      - extracted
    * - OTA1 phase margin
@@ -234,7 +235,7 @@ Blocks other than OTA1 are schematics with estimated wire loads.
      - extracted
    * - OTA1 boosting loops, CMFB loop, hold phase
      - at least 45 deg
-     - 57.2, 93.3 and 57.0 deg
+     - 57.4, 93.5 and 57.2 deg
      - ff_cold, ss_hot, ff_cold
      - extracted
    * - OTA1 supply rejection from vdd and from vss at 40 kHz, 30 mismatch samples
@@ -249,12 +250,12 @@ Blocks other than OTA1 are schematics with estimated wire loads.
      - extracted, estimate from .noise
    * - OTA2 phase margin, CMFB loop, hold phase
      - at least 60, 45 and 45 deg
-     - 87.9, 88.2 and 84.7 deg
+     - 87.9, 88.2 and 84.8 deg
      - ff_cold
      - schematic
    * - comparator offset, 30 mismatch samples
      - reported only
-     - -6.1 to +5.1 mV
+     - -6.2 to +5.3 mV
      - tt
      - schematic
    * - decimator words against the direct kernel sum
@@ -289,18 +290,21 @@ Blocks other than OTA1 are schematics with estimated wire loads.
      - routed, extracted parasitics
    * - OTA1 layout: DRC, LVS
      - zero errors, match
-     - clean, 77 devices and 15 ports match
+     - clean, 80 devices and 16 ports match
      - 
      - layout
 
-The SNDR at the other corners is 72.49 dB at ss_cold, 72.39 dB at ss_hot and
-73.32 dB at ff_cold. The margin at tt is 0.16 dB, against about 0.3 dB in
-the plan's noise budget. The output offset is untrimmed and only
-reported. The comparator offset at nominal devices (0.15 to 0.17 mV) is
+The SNDR at the other corners is 72.82 dB at tt, 72.84 dB at ss_cold and
+73.39 dB at ff_cold. The margin at ss_hot is 0.43 dB, against about 0.3 dB
+in the plan's noise budget, and the worst of four seeds moves by a few
+tenths of a dB with small changes of the parameters (see the design
+notes). The output offset is untrimmed and only reported. The comparator
+offset at nominal devices (0.043 to 0.049 mV, found by bisection to
+0.09 mV) is
 suppressed by the loop gain, so the model's output mean at the judged tone is
 0 to within the record's resolution at every corner. The model takes the
 comparator at nominal devices, and the offsets of its mismatch samples (up
-to 6.1 mV) have not been run through the model. OTA1's own input offset and
+to 6.2 mV) have not been run through the model. OTA1's own input offset and
 the switches' charge injection are not in the model.
 
 Model
@@ -347,14 +351,16 @@ input, and compares their weighted means.
      - coloured noise at x with the run's flicker and white densities, and
        white noise at x
    * - comparator
-     - offset and the overdrive at which it never decides wrongly, at the
-       loop's own timing
-     - offset and a band of random decisions at y
+     - offset by bisection and the overdrive at which it never decides
+       wrongly, at the loop's own timing; the preamplifier's output noise
+       integrated over every frequency by a .noise run, referred to its
+       input
+     - offset, a band of random decisions and white noise at y
    * - DAC
      - the bench references, vcm plus and minus 0.4 V
      - levels of plus and minus full scale
 
-.. list-table:: Model parameters in the sign-off run
+.. list-table:: Model parameters in the CI run
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -364,22 +370,22 @@ input, and compares their weighted means.
      - ss_hot
      - ff_cold
    * - OTA1 DC gain (dB)
-     - 110.5
+     - 110.4
      - 113.0
      - 107.9
-     - 111.9
+     - 111.8
    * - OTA1 feedback factor in the loop
      - 0.567
      - 0.585
      - 0.573
      - 0.562
    * - OTA1 loop crossover (MHz)
-     - 67.1
-     - 70.0
-     - 53.4
-     - 91.2
+     - 66.7
+     - 69.6
+     - 53.1
+     - 90.7
    * - OTA1 slew rate in the loop (V/us)
-     - 111
+     - 110
      - 92
      - 93
      - 133
@@ -389,29 +395,34 @@ input, and compares their weighted means.
      - 56.2
      - 57.8
    * - OTA2 crossover (MHz)
-     - 47.7
-     - 57.1
-     - 38.7
-     - 64.1
+     - 47.4
+     - 56.8
+     - 38.6
+     - 63.8
    * - OTA2 slew rate (V/us)
-     - 13.1
-     - 14.0
-     - 15.4
-     - 9.7
+     - 14.2
+     - 14.1
+     - 15.1
+     - 11.6
    * - comparator offset (mV)
-     - 0.16
-     - 0.17
-     - -0.15
-     - 0.15
+     - 0.046
+     - 0.048
+     - 0.049
+     - 0.043
+   * - comparator noise at its input, rms (uV)
+     - 316
+     - 286
+     - 387
+     - 243
    * - in-band kT/C of the input (uV)
      - 22.7
      - 18.8
      - 23.3
      - 21.3
    * - in-band OTA1 white noise, folded (uV)
-     - 24.1
-     - 19.2
-     - 24.9
+     - 24.0
+     - 19.1
+     - 24.8
      - 22.2
    * - in-band OTA1 noise from .noise, at the input (uV)
      - 12.9
@@ -419,19 +430,19 @@ input, and compares their weighted means.
      - 13.2
      - 12.1
    * - total in-band noise and distortion (uV)
-     - 98.7
-     - 95.0
-     - 96.1
-     - 86.4
+     - 91.5
+     - 91.3
+     - 95.7
+     - 85.7
    * - SNDR (dB)
-     - 72.16
-     - 72.49
-     - 72.39
-     - 73.32
+     - 72.82
+     - 72.84
+     - 72.43
+     - 73.39
    * - weighted mean, model and transistors
+     - 0.2501, 0.2497
      - 0.2501, 0.2499
-     - 0.2501, 0.2501
-     - 0.2501, 0.2501
+     - 0.2501, 0.2499
      - 0.2501, 0.2497
 
 The noise totals are input-referred differential rms over the band, and
@@ -502,7 +513,7 @@ Curves
 
 .. figure:: ota1_layout.png
 
-   OTA1 layout, metal and MIM layers, 178 um by 179 um.
+   OTA1 layout, metal and MIM layers, 179 um by 183 um.
 
 Limitations
 -----------

@@ -4,10 +4,13 @@ Design notes
 Each entry is a failure met while the design was built, with its cause and
 the fix that was kept. Every figure here comes from the schematic netlists,
 from the bench or run that the entry names, except the entries on OTA1's
-layout, whose figures come from its extracted netlist. None comes from the
-model. The schematics carry estimated wire loads, except OTA1's in the
-three entries on its noise, supply rejection and boosting loop, which were
-measured after its wire loads were dropped for its layout.
+layout, whose figures come from its extracted netlist, and the entries
+written after OTA1 was drawn (from the preset on), whose runs simulate the
+extracted OTA1 wherever signoff lists it. Only the entry on the model's SNDR
+gives figures of the model, and it says so. The schematics carry estimated
+wire loads, except OTA1's in the three entries on its noise, supply
+rejection and boosting loop, which were measured after its wire loads were
+dropped for its layout.
 
 Whole-circuit transient too slow with a 0.2 ns step
 ---------------------------------------------------
@@ -374,8 +377,59 @@ kicked to 1.42 V at release: 3.13 us at tt on the schematic. Held until
 1 us after the supply is up, start-up was 1.37 us on the schematic. On the
 extracted OTA1 the 1/0.15 um output switches held the outputs only within
 47 mV of vcm against the amplifier's own current (2.15 us at tt); 4/0.15 um
-switches hold them within 1 mV and give 1.76 us. Switches that also held the
+switches hold them within 1 mV. In the clean-clone CI of e4bc292 start-up
+is 1.18 us at tt, 2.15 us at ss_cold, 1.96 us at ss_hot and 2.54 us at
+ff_cold. Switches that also held the
 virtual grounds at vcmi changed nothing and were left out, to keep the
 virtual grounds free of switches. An output switch of two fingers was drawn
 with one finger unconnected by the OTA1 layout script, which gives each
 switch one unit; the output switches are single fingers.
+
+Booster fault run stopped at ss_cold
+------------------------------------
+
+With the output preset switches in OTA1, the planted fault that swaps the
+NMOS booster's inputs no longer failed the gain row: at ss_cold the gain
+deck's clocked transient stopped at 5.47 us ("timestep too small", at node
+vcm), so the row had no figure there and signoff could not count it as a
+failure, although tt, ss_hot and ff_cold gave 17.6, 23.9 and -56.5 dB. The
+gain deck now integrates with Gear. The faulted run then ends and gives
+23.3 dB at ss_cold, and the working amplifier's figures at ss_cold are the
+same as with the trapezoidal rule to the printed digits (113.03 dB,
+78.14 MHz, 83.41 degrees).
+
+Model SNDR under its row at ss_hot
+----------------------------------
+
+In the first sign-off run with the bisection bench and the preset, the
+model (worst of its four seeds) gave 71.74 dB at ss_hot against the 72 dB row (72.39 dB before).
+OTA1's crossover had fallen 0.5% and the comparator offset was +0.049 mV
+instead of the ramp's -0.15 mV, which had been half a ramp step. Those
+changes are too small to move the noise floor. They changed which seed was
+worst: over eight seeds at ss_hot the SNDR spread from 71.74 to 72.97 dB.
+The model also lacked the comparator's own noise. A noise deck of the
+preamplifier (comparator_noise) gives 243 to 387 uV rms at its input over
+the corners, sampled by the latch. That is a third of the 1 mV band of
+random decisions, and the model now adds it at the summing node. The noise
+breaks up the patterns of the worst seeds, and the worst of four seeds is
+now 72.43 dB at ss_hot, 72.82 dB at tt, 72.84 dB at ss_cold and 73.39 dB
+at ff_cold. The band of random decisions stays at the 1 mV that the
+comparator bench tests.
+
+Newton iterations of the clock generator at cold
+------------------------------------------------
+
+The whole-circuit run at ff_cold is the slowest corner: 5 us from the
+supply ramp took 63 s at ff_cold against 38 s at tt on one thread (before
+the preset), with 6.9
+against 4.7 Newton iterations a time point and about the same number of
+time points. The clock generator alone, with its bench loads and the
+modulator decks' options, takes 5.5 iterations a point at ff_cold, 4.4 at
+tt and -40 C, 4.2 at ff and 27 C and 4.3 at tt, with 28 to 29% of its time
+points rejected at every corner, so ff_cold costs it about 30% more iterations.
+Ideal resistors in place of the kit's poly resistors of its two RC delays
+changed nothing (5.6 iterations a point). No circuit cause was found, and
+the clock generator is unchanged. With one whole-circuit run a corner, the
+45 us run took 8.7 minutes at tt, 8.6 at ss_cold, 8.2 at ss_hot and 12.0 at
+ff_cold in the clean-clone CI of e4bc292 on 8 shared cores, so ff_cold stays over the
+10-minute budget and in signoff/pending.

@@ -298,6 +298,39 @@ R13 (modulator bench)
    7.3 minutes at tt and ss_cold, 6.4 minutes at ss_hot and 11.2 minutes at
    ff_cold, against 11.0 to 15.2 minutes at tt before. Not met at ff_cold;
    it stands in signoff/pending.
+   With one whole-circuit run a corner, in the clean-clone CI of e4bc292:
+   8.7 minutes at tt, 8.6 at ss_cold, 8.2 at ss_hot and 12.0 at ff_cold.
+   Still not met at ff_cold.
+
+B3 (modulator bench, CI times)
+   One whole-circuit run a corner now serves the function, start-up, power
+   and agreement rows; the model_agreement bench is gone and the locked
+   agreement row reads modulator.mean_delta_pct (0.020 to 0.040% of full
+   scale). The comparator bench bisects the offset, about 52 s a mismatch
+   sample against about 130 s for the ramp. The clean-clone CI of ec7c54f
+   took 36.7 minutes and 175 CPU-minutes on 8 shared cores; the clean-clone
+   CI of e4bc292 took 19.3 minutes and 113 CPU-minutes, each
+   configuration's time being in the README. Met.
+
+B4 (unit test of the loads)
+   circuits/modulator.spice holds only the leaf cells and kit devices; the
+   19 load capacitors are the subcircuit loop_filter_loads of
+   benches/loads.sp. The test reads modulator.sp, modulator_5us.sp and
+   int1_step.sp with their includes, finds one instance of the loads in
+   each, checks that each of its nets names a net inside the cell that it
+   walks to, and that vg1p/n carry 5 fF, vg2p/n 3 fF, i1p/n and i2p/n
+   22 fF and sump/n 3 fF. Met. The assembled layout's LVS comes with the
+   drawn modulator.
+
+B5 (modulator bench, start-up)
+   With the preset held until 1 us after the supply is up: 1.18 us at tt,
+   2.15 us at ss_cold, 1.96 us at ss_hot and 2.54 us at ff_cold, against
+   4.50 us at tt and 4.69 us at ff_cold before. Met (4 us or less). The
+   wake-up from power-down comes with that mode.
+
+B1 and B2
+   Not run: the sensor and power-down modes are not built yet, and both
+   cases stand in signoff/pending.
 
 Crossings (``make crossings``)
    Each block's shortest bench at ss 1.62 V -40 C with low passives, ff

@@ -64,7 +64,7 @@ right. The input pair is common-centroid (ABBAABBA) with dummies at both
 ends; the sinks and the top sources are interdigitated the same way with
 dummies; each auxiliary amplifier's pair sits side by side between dummies.
 Every device has its own guard ring, and the CMFB, load and compensation
-MIMs form one row. The cell measures 178 um by 179 um (31,917 um2).
+MIMs form one row. The cell measures 179 um by 183 um (32,795 um2).
 `make layout` writes build/layout/ota1.gds, runs Magic's C-only extraction
 through `signoff extract` and merges the parallel fingers of that netlist
 into one device each, which halves the simulation time with the same
@@ -76,53 +76,53 @@ netlist, which signoff matches against the schematic.
 Results
 -------
 
-Every figure below comes from the sign-off run (`make test`, which runs
-`signoff run` on signoff/bendsm.toml and signoff/ota1.toml) of commit
-175e946: SIGNOFF PASS for both configurations, every row met and all four
-planted faults caught. OTA1 is simulated from its extracted layout (Magic,
-C only, fingers merged) in every bench that takes the netlists that signoff
-lists; the rows marked schematic use OTA1's schematic, which has no wire
-loads, and the other blocks are schematics with estimated wire loads. The
-model takes its parameters from block testbenches that it runs at the same
-corner.
+Every figure below comes from the clean-clone CI run (`.ci/run`, whose
+`make test` runs `signoff run` on signoff/bendsm.toml and signoff/ota1.toml)
+of commit e4bc292: SIGNOFF PASS for both configurations, every row met and
+all four planted faults caught. OTA1 is simulated from its extracted layout
+(Magic, C only, fingers merged) in every bench that takes the netlists that
+signoff lists; the rows marked schematic use OTA1's schematic, which has no
+wire loads, and the other blocks are schematics with estimated wire loads.
+The model takes its parameters from block testbenches that it runs at the
+same corner.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| model_sndr: SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds | at least 72 dB | 72.16 dB | tt | model, OTA1 extracted |
-| model_sndr_stretch (stretch) | at least 78 dB | 72.16 dB, not met | tt | model |
-| model_agreement: weighted means of the model and the transistors | at most 0.5% of full scale | 0.040% | ff_cold | model and transistors |
-| function_typical: weighted-mean error at a quarter of full scale | at most 1% of full scale | 0.0099% | tt | transistors, OTA1 extracted |
-| function_corners: the same at every corner | at most 1% | 0.030% | ff_cold | transistors, OTA1 extracted |
-| startup: both integrator common modes within 20 mV | at most 5 us | 4.69 us | ff_cold | transistors, OTA1 extracted |
+| model_sndr: SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds | at least 72 dB | 72.43 dB | ss_hot | model, OTA1 extracted |
+| model_sndr_stretch (stretch) | at least 78 dB | 72.43 dB, not met | ss_hot | model |
+| model_agreement: weighted means of the model and the transistors, from the modulator bench's one run | at most 0.5% of full scale | 0.040% | tt, ff_cold | model and transistors |
+| function_typical: weighted-mean error at a quarter of full scale | at most 1% of full scale | 0.030% | tt | transistors, OTA1 extracted |
+| function_corners: the same at every corner | at most 1% | 0.030% | tt, ff_cold | transistors, OTA1 extracted |
+| startup: both integrator common modes within 20 mV, preset held until 1 us after the supply is up | at most 5 us | 2.54 us (1.18 at tt) | ff_cold | transistors, OTA1 extracted |
 | power, bias current included | at most 1500 uW | 660 uW | tt | transistors, OTA1 extracted |
 | ota1_dc_gain | at least 80 dB | 107.9 dB | ss_hot | extracted |
 | ota1_dc_gain_extracted (OTA1 configuration) | at least 80 dB | 107.9 dB | ss_hot | extracted |
 | ota1_dc_gain_schematic | at least 80 dB | 108.1 dB | ss_hot | schematic |
 | ota1_dc_gain_stretch (stretch) | at least 90 dB | 107.9 dB | ss_hot | extracted |
-| ota1_ugf | at least 30 MHz | 61.2 MHz | ss_hot | extracted |
+| ota1_ugf | at least 30 MHz | 60.9 MHz | ss_hot | extracted |
 | ota1_phase_margin | at least 60 deg | 82.4 deg | ss_hot | extracted |
-| ota1_aux_loops | at least 45 deg | 57.2 deg | ff_cold | extracted |
-| ota1_cmfb_loop | at least 45 deg | 93.3 deg | ss_hot | extracted |
-| ota1_hold_stability | at least 45 deg | 57.0 deg | ff_cold | extracted |
+| ota1_aux_loops | at least 45 deg | 57.4 deg | ff_cold | extracted |
+| ota1_cmfb_loop | at least 45 deg | 93.5 deg | ss_hot | extracted |
+| ota1_hold_stability | at least 45 deg | 57.2 deg | ff_cold | extracted |
 | ota1_psrr_vdd, worst of 30 mismatch samples | at least 60 dB | 68.3 dB | tt, sample 10 | schematic |
 | ota1_psrr_vss, worst of 30 mismatch samples | at least 60 dB | 68.3 dB | tt, sample 10 | schematic |
 | ota1_inband_noise (the project's row), 10 Hz to 40 kHz | at most 15 uV | 13.0 uV | ss_hot | extracted, .noise estimate |
 | ota2_phase_margin | at least 60 deg | 87.9 deg | ff_cold | schematic |
 | ota2_cmfb_loop | at least 45 deg | 88.2 deg | ff_cold | schematic |
-| ota2_hold_stability | at least 45 deg | 84.7 deg | ff_cold | schematic |
-| comparator_offset (stretch, no limit), 30 mismatch samples | none | -6.1 to +5.1 mV | tt | schematic |
+| ota2_hold_stability | at least 45 deg | 84.8 deg | ff_cold | schematic |
+| comparator_offset (stretch, no limit), 30 mismatch samples | none | -6.2 to +5.3 mV | tt | schematic |
 | decimator_bench: words that differ from the direct kernel sum | 0 | 0 | | RTL, Icarus |
 | decimator_reset: unknown output bits after reset | 0 | 0 | | RTL, Icarus |
 | decimator_droop at 40 kHz | at most 0.7 dB | 0.672 dB | | RTL, Icarus |
 | decimator_violations: routing and antenna markers | 0 | 0 | | OpenROAD flow |
 | decimator_setup_slack, 5% derate | at least 0 | 154.36 ns | ss, 1.60 V, 100 C | routed |
 | decimator_hold_slack, 5% derate | at least 0 | 0.283 ns | ff, 1.95 V, -40 C | routed |
-| OTA1 layout: DRC (KLayout and Magic), LVS | zero errors, match | clean, match; 31,917 um2, 2.1 pF of wiring | | layout |
+| OTA1 layout: DRC (KLayout and Magic), LVS | zero errors, match | clean, match; 32,795 um2, 2.2 pF of wiring | | layout |
 
 | Planted fault | Caught by | Figure |
 |---|---|---|
-| ota1_aux_swapped: the NMOS booster's inputs swapped, schematic and layout | ota1_dc_gain | 1.7 dB at tt, at most 23.8 dB at any corner |
-| resonator_uncrossed: Cg wired uncrossed, so the resonator term changes sign | model_sndr | 67.2 dB at tt |
+| ota1_aux_swapped: the NMOS booster's inputs swapped in the schematic, so in the layout too | ota1_dc_gain | 17.6 dB at tt, at most 23.7 dB at any corner |
+| resonator_uncrossed: Cg wired uncrossed, so the resonator term changes sign | model_sndr | 68.0 dB at tt, 66.9 dB at ss_hot |
 | ota1_layout_pair_drain: one half of the input pair drawn onto the other folding node | LVS of OTA1 | unmatched folding nodes |
 | decimator_signed_bits: the decimator sums the bits as +1/-1 | decimator_bench | 62 failing words |
 
@@ -155,13 +155,28 @@ what the tests use, runs `make modulator` in a fresh clone of its own while
 The whole-circuit bench simulates 230 clocks (45 us) with Gear integration
 at reltol=3e-4 and the KLU solver, which keep every comparator decision
 with the summing node once the comparator has its preamplifier (see the
-design notes). In the sign-off run on 8 shared cores, one thread each, the
-45 us run took 7.1 minutes at tt, 7.4 at ss_cold, 6.5 at ss_hot and 10.7 at
-ff_cold, so ff_cold is still over the architecture's budget of 10 minutes
-and the budget stands in signoff/pending. The model_agreement bench runs the
-same deck again beside the model, which took 8.7 to 13.1 minutes. The whole
-sign-off run of signoff/bendsm.toml took 41 minutes on 8 cores, 31 of them
-for the rows and 10 for the planted faults.
+design notes). It runs once a corner, and the model's block testbenches run
+beside it. In the clean-clone CI of e4bc292 on 8 shared cores, one thread
+each, the 45 us run took 8.7 minutes at tt, 8.6 at ss_cold, 8.2 at ss_hot
+and 12.0 at ff_cold, so ff_cold is still over the architecture's budget of
+10 minutes and the budget stands in signoff/pending.
+
+CI's time on 8 shared cores, from `.ci/run` on a clean clone with an empty
+HOME (`tools/signoff_all` prints each configuration's time):
+
+| Run | Before (ec7c54f) | After (e4bc292) |
+|---|---|---|
+| whole CI, wall | 36.7 min | 19.3 min |
+| whole CI, CPU | 175 CPU-min | 113 CPU-min |
+| signoff/bendsm.toml | not recorded per configuration | 18.6 min, 102.6 CPU-min |
+| signoff/ota1.toml | not recorded per configuration | 0.5 min, 1.6 CPU-min |
+| `make modulator` in a fresh clone, beside the tests | not run | 8.7 min, 8.7 CPU-min |
+
+The gain came from one whole-circuit run a corner instead of two (the
+model_agreement bench is gone), from the comparator's offset found by
+bisection (about 52 s a mismatch sample against about 130 s for a slow
+ramp), and from the model's block testbenches running beside the
+whole-circuit deck.
 
 The model, the decimator and the studies outside CI have targets of their
 own:
