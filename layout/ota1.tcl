@@ -113,6 +113,21 @@ set rows [list \
          m_sink_cm_p d_sink] \
 ]
 
+# every unit of every device and each capacitor stands in exactly one row slot
+set placed {}
+foreach entry [concat {*}$rows] {dict incr placed $entry}
+dict for {name count} $units {
+    if {![dict exists $placed $name] || [dict get $placed $name] != $count} {
+        error "$name has $count layout units but [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}] row slots"
+    }
+}
+foreach {name width length top bottom} $capacitors {
+    if {![dict exists $placed $name] || [dict get $placed $name] != 1} {error "$name has no single row slot"}
+}
+if {[dict size $placed] != [dict size $units] + [llength $capacitors] / 5} {
+    error "a row slot names a device that is neither in the schematic nor a dummy"
+}
+
 # the two sides of each differential net, in the order of how much their load matters; both
 # sides see the same neighbours, and a common-mode net never sits beside only one of them
 set pairs {
