@@ -7,6 +7,7 @@ Each deck of benches/ runs as written, with its includes made absolute.
 import os
 import re
 import subprocess
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -43,8 +44,13 @@ def simulate(name, body):
 
 def run(path, folder):
     """Run a written deck in folder, one thread, and return the figures that it prints."""
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+    # written aside and renamed, so that an ngspice started by another thread of the same bench
+    # never reads a half-written file
+    spiceinit = os.path.join(folder, ".spiceinit")
+    partial = f"{spiceinit}.{threading.get_ident()}"
+    with open(partial, "w") as handle:
         handle.write(SPICEINIT)
+    os.replace(partial, spiceinit)
     log = path[:-3] + ".log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
