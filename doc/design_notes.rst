@@ -381,9 +381,12 @@ switches hold them within 1 mV. In the clean-clone CI of e4bc292 start-up
 is 1.18 us at tt, 2.15 us at ss_cold, 1.96 us at ss_hot and 2.54 us at
 ff_cold. Switches that also held the
 virtual grounds at vcmi changed nothing and were left out, to keep the
-virtual grounds free of switches. An output switch of two fingers was drawn
-with one finger unconnected by the OTA1 layout script, which gives each
-switch one unit; the output switches are single fingers.
+virtual grounds free of switches. Drawn as two fingers (nf=2), the output
+switches failed OTA1's LVS: 22 nfet_01v8_lvt in the layout against 20 in
+the schematic, with extra source and drain connections on outp, outn and
+vcm. The layout script gives each switch one unit, and its handling of a
+two-finger switch was not pursued: the output switches are single
+fingers.
 
 Booster fault run stopped at ss_cold
 ------------------------------------
