@@ -31,16 +31,16 @@ build/cells/%.spice: build/netlist/%.spice
 # drawn blocks
 layout: build/layout/ota1.gds build/layout/ota1_merged.spice
 
-build/layout/ota1.gds: layout/ota1.tcl build/netlist/ota1.spice
+build/layout/%.gds: layout/%.tcl layout/draw.tcl build/netlist/%.spice
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl > build/layout/ota1.log 2>&1 < /dev/null
-	@test -s $@ || { tail -n 20 build/layout/ota1.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
 # Magic's extraction, then its parallel fingers merged for simulation time
-build/layout/ota1_merged.spice: build/layout/ota1.gds build/netlist/ota1.spice tools/merge_fingers.py
-	$(SIGNOFF) extract signoff/ota1.toml ota1 -D ota1_extracted= --to build/layout/magic --out build/layout/extract
-	$(PYTHON) tools/merge_fingers.py build/layout/magic/ota1.spice $@
+build/layout/%_merged.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $* -D $*_extracted= --to build/layout/magic --out build/layout/extract-$*
+	$(PYTHON) tools/merge_fingers.py build/layout/magic/$*.spice $@
 
 doc/ota1_layout.png: build/layout/ota1.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
