@@ -89,6 +89,11 @@ let p_aux_cm_sense_n_margin_mv = 1000*(abs(@m.xdut.xp_aux_cm_sense_n.msky130_fd_
 let p_aux_cm_ref_margin_mv = 1000*(abs(@m.xdut.xp_aux_cm_ref.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xp_aux_cm_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let p_aux_cm_diode_margin_mv = 1000*(abs(@m.xdut.xp_aux_cm_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xp_aux_cm_diode.msky130_fd_pr__nfet_01v8[vdsat]))
 let p_aux_cm_dump_diode_margin_mv = 1000*(abs(@m.xdut.xp_aux_cm_dump_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xp_aux_cm_dump_diode.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_cmref_tail_margin_mv = 1000*(abs(@m.xdut.xm_cmref_tail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_cmref_tail.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_cmref_top_margin_mv = 1000*(abs(@m.xdut.xm_cmref_top.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm_cmref_top.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_cmref_pcas_margin_mv = 1000*(abs(@m.xdut.xm_cmref_pcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm_cmref_pcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m_cmref_sink_margin_mv = 1000*(abs(@m.xdut.xm_cmref_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_cmref_sink.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_cmref_diode_margin_mv = 1000*(abs(@m.xdut.xm_cmref_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm_cmref_diode.msky130_fd_pr__nfet_01v8[vdsat]))
 let worst_margin_mv = m_tail_margin_mv
 if m_in_p_margin_mv < worst_margin_mv
   let worst_margin_mv = m_in_p_margin_mv
@@ -240,13 +245,28 @@ end
 if p_aux_cm_dump_diode_margin_mv < worst_margin_mv
   let worst_margin_mv = p_aux_cm_dump_diode_margin_mv
 end
+if m_cmref_tail_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_cmref_tail_margin_mv
+end
+if m_cmref_top_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_cmref_top_margin_mv
+end
+if m_cmref_pcas_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_cmref_pcas_margin_mv
+end
+if m_cmref_sink_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_cmref_sink_margin_mv
+end
+if m_cmref_diode_margin_mv < worst_margin_mv
+  let worst_margin_mv = m_cmref_diode_margin_mv
+end
 print m_tail_margin_mv m_in_p_margin_mv m_in_n_margin_mv m_long_n_src_margin_mv m_long_n_diode_margin_mv m_long_p_src_margin_mv m_long_p_diode_margin_mv m_sink_p_margin_mv
 print m_sink_cm_p_margin_mv m_ncas_p_margin_mv m_pcas_p_margin_mv m_top_p_margin_mv m_sink_n_margin_mv m_sink_cm_n_margin_mv m_ncas_n_margin_mv m_pcas_n_margin_mv
 print m_top_n_margin_mv n_aux_tail_margin_mv n_aux_in_p_margin_mv n_aux_sink_p_margin_mv n_aux_ncas_p_margin_mv n_aux_pcas_p_margin_mv n_aux_top_p_margin_mv n_aux_in_n_margin_mv
 print n_aux_sink_n_margin_mv n_aux_ncas_n_margin_mv n_aux_pcas_n_margin_mv n_aux_top_n_margin_mv n_aux_cm_tail_margin_mv n_aux_cm_sense_p_margin_mv n_aux_cm_sense_n_margin_mv n_aux_cm_ref_margin_mv
 print n_aux_cm_diode_margin_mv n_aux_cm_dump_diode_margin_mv p_aux_tail_margin_mv p_aux_in_p_margin_mv p_aux_top_p_margin_mv p_aux_pcas_p_margin_mv p_aux_ncas_p_margin_mv p_aux_sink_p_margin_mv
 print p_aux_in_n_margin_mv p_aux_top_n_margin_mv p_aux_pcas_n_margin_mv p_aux_ncas_n_margin_mv p_aux_sink_n_margin_mv p_aux_cm_tail_margin_mv p_aux_cm_sense_p_margin_mv p_aux_cm_sense_n_margin_mv
-print p_aux_cm_ref_margin_mv p_aux_cm_diode_margin_mv p_aux_cm_dump_diode_margin_mv
+print p_aux_cm_ref_margin_mv p_aux_cm_diode_margin_mv p_aux_cm_dump_diode_margin_mv m_cmref_tail_margin_mv m_cmref_top_margin_mv m_cmref_pcas_margin_mv m_cmref_sink_margin_mv m_cmref_diode_margin_mv
 print worst_margin_mv
 .endc
 .end

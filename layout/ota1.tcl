@@ -8,6 +8,7 @@ set netlist build/netlist/ota1.spice
 set units {
     m_tail 2  m_in_p 4  m_in_n 4  d_in 2
     m_long_n_src 1  m_long_n_diode 1  m_long_p_src 1  m_long_p_diode 1
+    m_cmref_tail 1  m_cmref_top 1  m_cmref_pcas 1  m_cmref_sink 1  m_cmref_diode 1
     m_sink_p 4  m_sink_n 4  m_sink_cm_p 4  m_sink_cm_n 4  d_sink 4
     m_ncas_p 1  m_ncas_n 1  m_pcas_p 1  m_pcas_n 1  m_top_p 4  m_top_n 4  d_top 2
     n_aux_tail 1  n_aux_in_p 1  n_aux_in_n 1  d_n_aux_in 2  n_aux_sink_p 1  n_aux_sink_n 1
@@ -97,7 +98,8 @@ lappend switches_p s_preset_outp
 lappend switches_n s_preset_outn s_preset_cmfb
 set rows [list \
     [list d_top m_top_p m_top_n m_top_n m_top_p m_top_p m_top_n m_top_n m_top_p d_top] \
-    [list m_long_p_diode m_long_n_src n_aux_tail p_aux_cm_tail m_tail m_tail m_pcas_p m_pcas_n] \
+    [list m_cmref_top m_cmref_tail m_long_p_diode m_long_n_src n_aux_tail p_aux_cm_tail m_tail m_tail \
+         m_cmref_pcas m_pcas_p m_pcas_n] \
     [list d_in m_in_p m_in_n m_in_n m_in_p m_in_p m_in_n m_in_n m_in_p d_in \
          d_n_aux_in n_aux_in_p n_aux_in_n d_n_aux_in] \
     [concat $switches_p [list n_aux_cm_diode n_aux_cm_dump_diode n_aux_top_p n_aux_top_n \
@@ -107,7 +109,7 @@ set rows [list \
          p_aux_tail p_aux_sink_p p_aux_sink_n p_aux_ncas_p p_aux_ncas_n n_aux_sink_p n_aux_sink_n \
          n_aux_ncas_p n_aux_ncas_n m_ncas_p m_ncas_n d_p_aux_in p_aux_in_p p_aux_in_n d_p_aux_in] \
     [list c_refresh_p c_refresh_n c_load_p c_sense_p c_sense_n c_load_n c_feed_n_p c_feed_n_n] \
-    [concat $switches_n [list m_long_p_src m_long_n_diode]] \
+    [concat $switches_n [list m_cmref_diode m_cmref_sink m_long_p_src m_long_n_diode]] \
     [list d_sink m_sink_p m_sink_n m_sink_n m_sink_p m_sink_p m_sink_n m_sink_n m_sink_p d_sink] \
     [list d_sink m_sink_cm_p m_sink_cm_n m_sink_cm_n m_sink_cm_p m_sink_cm_p m_sink_cm_n m_sink_cm_n \
          m_sink_cm_p d_sink] \
