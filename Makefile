@@ -28,8 +28,12 @@ build/cells/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/^[*][*][.]subckt/.subckt/' -e 's/^[*][*][.]ends/.ends/' -e '/^[.]end$$/d' $< > $@
 
-# drawn blocks
-layout: build/layout/ota1.gds build/layout/ota1_merged.spice
+# drawn blocks; the four switch cells share one configuration
+DRAWN := ota1 ota2
+SWITCHES := tgate_in tgate_mid tgate_n tgate_ns
+configuration = $(if $(filter $(1),$(SWITCHES)),signoff/switches.toml,signoff/$(1).toml)
+
+layout: $(foreach cell,$(DRAWN) $(SWITCHES),build/layout/$(cell).gds build/layout/$(cell)_merged.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl build/netlist/%.spice
 	@mkdir -p $(@D)
@@ -39,8 +43,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl build/netlist/%.spice
 
 # Magic's extraction, then its parallel fingers merged for simulation time
 build/layout/%_merged.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.py
-	$(SIGNOFF) extract signoff/$*.toml $* -D $*_extracted= --to build/layout/magic --out build/layout/extract-$*
-	$(PYTHON) tools/merge_fingers.py build/layout/magic/$*.spice $@
+	$(SIGNOFF) extract $(call configuration,$*) $* -D $*_extracted= --to build/layout/magic --out build/layout/extract-$*
+	$(PYTHON) tools/merge_fingers.py build/layout/magic/$*.spice $@ build/netlist/$*.spice
 
 doc/ota1_layout.png: build/layout/ota1.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@

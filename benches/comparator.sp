@@ -13,7 +13,7 @@ rvcm vcm_source vcm 100
 * about 4.5 ns after clk falls
 vclk clk_source 0 pulse(0 {vdd} {start} 1n 1n {period/2 - 1n} {period})
 rclk clk_source clk 100
-xclk clk d phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n latch dacp dacp_n dacn dacn_n vdd 0 clkgen
+xclk clk v phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n latch dacp dacp_n dacn dacn_n vdd 0 clkgen
 
 * gate loads of the loop's other switches, so that the clock edges keep the loop's timing
 xload_phi1_a vcm load_phi1_a phi1 phi1_n vdd 0 tgate_in
@@ -76,7 +76,8 @@ ci2_p i2p 0 1p
 ci2_n i2n 0 1p
 
 xsum xp xn i1p i1n i2p i2n vcm sump sumn phi1 phi1_n phi2 phi2_n phi2e phi2e_n vdd 0 summer
-xdut sump sumn latch d d_n vdd_cmp 0 comparator
+xdut sump sumn latch v v_n d vdd_cmp 0 comparator
+cport d 0 1p
 
 * the default reltol steps across the latch's regeneration and leaves charge error on the
 * floating summing nodes, and both flip decisions
@@ -84,7 +85,7 @@ xdut sump sumn latch d d_n vdd_cmp 0 comparator
 
 .control
 set num_threads=1
-save vdd latch d sump sumn drive phi2e i(vcmp)
+save vdd latch v sump sumn drive phi2e i(vcmp)
 
 * offset by bisection of the drive, 15 mV either side, one decision a clock: the drive is
 * set in mid phi2, the summing node tracks it in the next phi1 and the latch decides on it
@@ -101,7 +102,7 @@ let difference = v(sump) - v(sumn)
 meas tran edge when v(latch)=$&half rise=last
 let before = edge - 0.1n
 meas tran input_lower find difference at=$&before
-if v(d)[length(v(d)) - 1] gt half
+if v(v)[length(v(v)) - 1] gt half
   let bracketed = 0
 end
 alter vcentre dc = $&upper
@@ -112,7 +113,7 @@ let difference = v(sump) - v(sumn)
 meas tran edge when v(latch)=$&half rise=last
 let before = edge - 0.1n
 meas tran input_upper find difference at=$&before
-if v(d)[length(v(d)) - 1] lt half
+if v(v)[length(v(v)) - 1] lt half
   let bracketed = 0
 end
 let network_gain = (input_upper - input_lower)/(upper - lower)
@@ -128,7 +129,7 @@ repeat 8
   meas tran edge when v(latch)=$&half rise=last
   let before = edge - 0.1n
   meas tran input find difference at=$&before
-  if v(d)[length(v(d)) - 1] gt half
+  if v(v)[length(v(v)) - 1] gt half
     let upper = centre
     let input_upper = input
   else
@@ -183,14 +184,14 @@ let wrong_decisions = 0
 let measured = 0
 meas tran edge when v(latch)=$&half rise=2
 let after = edge + 20n
-meas tran held find v(d) at=$&after
+meas tran held find v(v) at=$&after
 let previous = held
 foreach clock 3 4 5 6 7 8 9 10
   meas tran edge when v(latch)=$&half rise=$clock
   let before = edge - 0.1n
   let after = edge + 20n
   meas tran sample find difference at=$&before
-  meas tran held find v(d) at=$&after
+  meas tran held find v(v) at=$&after
   meas tran reset when v(phi2e)=$&half rise=1 from=$&edge
   let excess = sample - ($offset)
   let overdrive_mv = min(overdrive_mv, 1000*abs(excess))
@@ -203,16 +204,16 @@ foreach clock 3 4 5 6 7 8 9 10
   if toggled gt 0.5
     let measured = measured + 1
     if held gt half
-      meas tran output when v(d)=$&high rise=1 from=$&edge
+      meas tran output when v(v)=$&high rise=1 from=$&edge
     else
-      meas tran output when v(d)=$&low fall=1 from=$&edge
+      meas tran output when v(v)=$&low fall=1 from=$&edge
     end
     let decision_time_loop_ns = max(decision_time_loop_ns, 1e9*(output - edge))
     let reset_margin_ns = min(reset_margin_ns, 1e9*(reset - output))
   end
 end
 print overdrive_mv wrong_decisions
-* no figure where no clock toggled d
+* no figure where no clock toggled v
 if measured gt 0
   print decision_time_loop_ns reset_margin_ns
 end

@@ -7,7 +7,7 @@ vcm cm 0 {vdd/2}
 vinp inp cm dc 0 ac 1
 vinn inn cm dc 0
 vclk clk 0 0
-xdut inp inn clk d d_n vdd 0 comparator
+xdut inp inn clk v v_n d vdd 0 comparator
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ xloads xloop.xint1.s1p xloop.xint1.s1n xloop.xint1.t1p xloop.xint1.t1n i1p i1n v
 + xloop.xint2.s2p xloop.xint2.s2n i2p i2n xloop.xint2.vg2p xloop.xint2.vg2n xloop.xsum.sbp xloop.xsum.sbn
 + sump sumn xloop.vcmi 0 loop_filter_loads
 * the comparator's input load on the summing nodes
-xcmp sump sumn latch dq dq_n vdd 0 comparator
+xcmp sump sumn latch dq dq_n dport vdd 0 comparator
 
 .save v(i1p) v(i1n) v(i2p) v(i2n) v(xloop.phi1e) v(sump) v(sumn) v(vg1p) v(vg1n) v(xloop.vcmi)
 .csparam start={start} supply={vdd}

@@ -25,6 +25,9 @@ vclk0 clk0 0 pulse(0 {vdd} {start} 1n 1n {period/2 - 1n} {period})
 rclk clk0 clk 100
 
 xmod xp xn vrefp vrefn vcm iref clk preset d vdd 0 modulator
+
+* the port load that the datasheet states for d
+cd d 0 1p
 xloads xmod.xloop.xint1.s1p xmod.xloop.xint1.s1n xmod.xloop.xint1.t1p xmod.xloop.xint1.t1n
 + xmod.i1p xmod.i1n xmod.vg1p xmod.vg1n xmod.xloop.xint2.s2p xmod.xloop.xint2.s2n xmod.i2p xmod.i2n
 + xmod.xloop.xint2.vg2p xmod.xloop.xint2.vg2n xmod.xloop.xsum.sbp xmod.xloop.xsum.sbn xmod.sump xmod.sumn

@@ -10,8 +10,9 @@ T {values at tt, 27 C, inputs at 0.81 V, clk low (reset)} -60 -365 0 0 0.2 0.2 {
 C {ipin.sym} -20 60 0 0 {name=p1 lab=inp}
 C {ipin.sym} -20 160 0 0 {name=p2 lab=inn}
 C {ipin.sym} -20 240 0 0 {name=p3 lab=clk}
-C {opin.sym} 3920 -140 0 0 {name=p4 lab=d}
-C {opin.sym} 3920 100 0 0 {name=p5 lab=d_n}
+C {opin.sym} 3920 -140 0 0 {name=p4 lab=v}
+C {opin.sym} 3920 100 0 0 {name=p5 lab=v_n}
+C {opin.sym} 4900 0 0 0 {name=p8 lab=d}
 C {iopin.sym} -60 -300 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -60 340 0 1 {name=p7 lab=vss}
 
@@ -261,7 +262,7 @@ T {~0V} 2365 -30 0 0 0.25 0.25 {}
 N 2320 60 2320 80 {lab=vss}
 C {lab_pin.sym} 2320 80 0 1 {name=l28 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -220 0 0 {name=m_nor_pa_d L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -220 0 0 {name=m_nor_pa_v L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {nor pull-up} 3131 -192 0 0 0.2 0.2 {}
 N 3120 -300 3120 -250 {lab=vdd}
 N 3120 -220 3120 -250 {lab=vdd}
@@ -271,34 +272,34 @@ N 2830 0 2830 200 {lab=bn}
 N 2830 200 2880 200 {lab=bn}
 N 2830 0 2850 0 {lab=bn}
 C {lab_pin.sym} 2850 0 0 1 {name=l29 lab=bn}
-N 3120 -190 3120 -160 {lab=stack_d}
-N 3120 -160 3120 -130 {lab=stack_d}
-N 3120 -160 3150 -160 {lab=stack_d}
-C {lab_pin.sym} 3150 -160 0 1 {name=l30 lab=stack_d}
-C {sky130_fd_pr/pfet_01v8.sym} 3140 -100 0 1 {name=m_nor_pb_d L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3120 -190 3120 -160 {lab=stack_v}
+N 3120 -160 3120 -130 {lab=stack_v}
+N 3120 -160 3150 -160 {lab=stack_v}
+C {lab_pin.sym} 3150 -160 0 1 {name=l30 lab=stack_v}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 -100 0 1 {name=m_nor_pb_v L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {nor pull-up} 3106 -70 0 1 0.2 0.2 {}
 N 3120 -100 3020 -100 {lab=vdd}
 C {lab_pin.sym} 3020 -100 0 0 {name=l31 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=m_nor_na_d L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=m_nor_na_v L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nor pull-down} 2931 228 0 0 0.2 0.2 {}
 N 2920 200 2920 230 {lab=vss}
 N 2920 230 2920 340 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 200 0 1 {name=m_nor_nb_d L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 200 0 1 {name=m_nor_nb_v L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nor pull-down} 3109 228 0 1 0.2 0.2 {}
 N 3120 200 3120 230 {lab=vss}
 N 3120 230 3120 340 {lab=vss}
-N 3120 -70 3120 20 {lab=d}
-N 3120 20 3120 120 {lab=d}
-N 3120 120 3120 170 {lab=d}
-N 2920 170 3120 170 {lab=d}
-N 3120 120 3090 120 {lab=d}
-C {lab_pin.sym} 3090 120 0 0 {name=l32 lab=d}
-N 3160 -100 3210 -100 {lab=d_n}
-N 3160 200 3210 200 {lab=d_n}
-N 3210 -100 3210 60 {lab=d_n}
-N 3210 60 3210 200 {lab=d_n}
+N 3120 -70 3120 20 {lab=v}
+N 3120 20 3120 120 {lab=v}
+N 3120 120 3120 170 {lab=v}
+N 2920 170 3120 170 {lab=v}
+N 3120 120 3090 120 {lab=v}
+C {lab_pin.sym} 3090 120 0 0 {name=l32 lab=v}
+N 3160 -100 3210 -100 {lab=v_n}
+N 3160 200 3210 200 {lab=v_n}
+N 3210 -100 3210 60 {lab=v_n}
+N 3210 60 3210 200 {lab=v_n}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3460 -220 0 1 {name=m_nor_pa_d_n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3460 -220 0 1 {name=m_nor_pa_v_n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {nor pull-up} 3429 -192 0 1 0.2 0.2 {}
 N 3440 -300 3440 -250 {lab=vdd}
 N 3440 -220 3440 -250 {lab=vdd}
@@ -308,35 +309,35 @@ N 3730 0 3730 200 {lab=bp}
 N 3730 200 3680 200 {lab=bp}
 N 3730 0 3710 0 {lab=bp}
 C {lab_pin.sym} 3710 0 0 0 {name=l33 lab=bp}
-N 3440 -190 3440 -160 {lab=stack_d_n}
-N 3440 -160 3440 -130 {lab=stack_d_n}
-N 3440 -160 3410 -160 {lab=stack_d_n}
-C {lab_pin.sym} 3410 -160 0 0 {name=l34 lab=stack_d_n}
-C {sky130_fd_pr/pfet_01v8.sym} 3420 -100 0 0 {name=m_nor_pb_d_n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3440 -190 3440 -160 {lab=stack_v_n}
+N 3440 -160 3440 -130 {lab=stack_v_n}
+N 3440 -160 3410 -160 {lab=stack_v_n}
+C {lab_pin.sym} 3410 -160 0 0 {name=l34 lab=stack_v_n}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 -100 0 0 {name=m_nor_pb_v_n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {nor pull-up} 3454 -70 0 0 0.2 0.2 {}
 N 3440 -100 3540 -100 {lab=vdd}
 C {lab_pin.sym} 3540 -100 0 1 {name=l35 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3660 200 0 1 {name=m_nor_na_d_n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 200 0 1 {name=m_nor_na_v_n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nor pull-down} 3629 228 0 1 0.2 0.2 {}
 N 3640 200 3640 230 {lab=vss}
 N 3640 230 3640 340 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 200 0 0 {name=m_nor_nb_d_n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 200 0 0 {name=m_nor_nb_v_n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nor pull-down} 3451 228 0 0 0.2 0.2 {}
 N 3440 200 3440 230 {lab=vss}
 N 3440 230 3440 340 {lab=vss}
-N 3440 -70 3440 60 {lab=d_n}
-N 3440 60 3440 120 {lab=d_n}
-N 3440 120 3440 170 {lab=d_n}
-N 3440 170 3640 170 {lab=d_n}
-N 3440 120 3470 120 {lab=d_n}
-C {lab_pin.sym} 3470 120 0 1 {name=l36 lab=d_n}
-N 3400 -100 3350 -100 {lab=d}
-N 3400 200 3350 200 {lab=d}
-N 3350 -100 3350 20 {lab=d}
-N 3350 20 3350 200 {lab=d}
+N 3440 -70 3440 60 {lab=v_n}
+N 3440 60 3440 120 {lab=v_n}
+N 3440 120 3440 170 {lab=v_n}
+N 3440 170 3640 170 {lab=v_n}
+N 3440 120 3470 120 {lab=v_n}
+C {lab_pin.sym} 3470 120 0 1 {name=l36 lab=v_n}
+N 3400 -100 3350 -100 {lab=v}
+N 3400 200 3350 200 {lab=v}
+N 3350 -100 3350 20 {lab=v}
+N 3350 20 3350 200 {lab=v}
 
-N 3120 20 3350 20 {lab=d}
-N 3440 60 3210 60 {lab=d_n}
+N 3120 20 3350 20 {lab=v}
+N 3440 60 3210 60 {lab=v_n}
 
 C {capa.sym} 620 -50 0 0 {name=c_wire_pre_p m=1 value=2f footprint=1206 device="wire load"}
 T {preamplifier output} 635 -32 0 0 0.2 0.2 {}
@@ -362,15 +363,65 @@ C {capa.sym} 660 90 0 0 {name=c_wire_inn m=1 value=2f footprint=1206 device="wir
 T {input routing} 675 108 0 0 0.2 0.2 {}
 C {capa.sym} 2320 30 0 0 {name=c_wire_bn m=1 value=1f footprint=1206 device="wire load"}
 T {buffer output} 2335 48 0 0 0.2 0.2 {}
-C {capa.sym} 3840 -110 0 0 {name=c_wire_d m=1 value=3f footprint=1206 device="wire load"}
+C {capa.sym} 3840 -110 0 0 {name=c_wire_v m=1 value=3f footprint=1206 device="wire load"}
 T {output routing} 3855 -92 0 0 0.2 0.2 {}
-N 3840 -140 3920 -140 {lab=d}
+N 3840 -140 3920 -140 {lab=v}
 N 3840 -80 3840 -60 {lab=vss}
 C {lab_pin.sym} 3840 -60 0 0 {name=l39 lab=vss}
-C {capa.sym} 3840 130 0 0 {name=c_wire_d_n m=1 value=3f footprint=1206 device="wire load"}
+C {capa.sym} 3840 130 0 0 {name=c_wire_v_n m=1 value=3f footprint=1206 device="wire load"}
 T {output routing} 3855 148 0 0 0.2 0.2 {}
-N 3840 100 3920 100 {lab=d_n}
+N 3840 100 3920 100 {lab=v_n}
 N 3840 160 3840 180 {lab=vss}
 C {lab_pin.sym} 3840 180 0 0 {name=l40 lab=vss}
-T {d and d_n hold the last
+T {v and v_n hold the last
 decision through reset} 3855 0 0 0 0.25 0.25 {}
+
+N 3770 -300 4900 -300 {lab=vdd}
+N 3770 340 4900 340 {lab=vss}
+T {port buffer} 4240 -390 0 0 0.3 0.3 {}
+T {the port's load stays off v, which gates the dac} 4240 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4220 0 0 0 {name=l43 lab=v_n}
+N 4220 0 4260 0 {lab=v_n}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -150 0 0 {name=m_port_p1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4320 -300 4320 -180 {lab=vdd}
+N 4320 -150 4320 -180 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 150 0 0 {name=m_port_n1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4320 150 4320 180 {lab=vss}
+N 4320 180 4320 340 {lab=vss}
+N 4280 -150 4260 -150 {lab=v_n}
+N 4260 -150 4260 150 {lab=v_n}
+N 4260 150 4280 150 {lab=v_n}
+N 4320 -120 4320 120 {lab=port_a}
+T {minimum, loads v_n
+as clkgen loads v} 4330 188 0 0 0.2 0.2 {}
+N 4320 0 4460 0 {lab=port_a}
+C {lab_wire.sym} 4400 0 0 0 {name=l44 lab=port_a}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -150 0 0 {name=m_port_p2 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4520 -300 4520 -180 {lab=vdd}
+N 4520 -150 4520 -180 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 150 0 0 {name=m_port_n2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4520 150 4520 180 {lab=vss}
+N 4520 180 4520 340 {lab=vss}
+N 4480 -150 4460 -150 {lab=port_a}
+N 4460 -150 4460 150 {lab=port_a}
+N 4460 150 4480 150 {lab=port_a}
+N 4520 -120 4520 120 {lab=port_b}
+T {fanout 5} 4530 188 0 0 0.2 0.2 {}
+N 4520 0 4660 0 {lab=port_b}
+C {lab_wire.sym} 4600 0 0 0 {name=l45 lab=port_b}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -150 0 0 {name=m_port_p3 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4720 -300 4720 -180 {lab=vdd}
+N 4720 -150 4720 -180 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 150 0 0 {name=m_port_n3 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4720 150 4720 180 {lab=vss}
+N 4720 180 4720 340 {lab=vss}
+N 4680 -150 4660 -150 {lab=port_b}
+N 4660 -150 4660 150 {lab=port_b}
+N 4660 150 4680 150 {lab=port_b}
+N 4720 -120 4720 120 {lab=d}
+T {1 pF in 1.5 ns
+at ss_cold} 4730 188 0 0 0.2 0.2 {}
+N 4720 0 4900 0 {lab=d}

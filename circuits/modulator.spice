@@ -101,6 +101,6 @@ xsum xp xn i1p i1n i2p i2n vcm sump sumn phi1 phi1_n phi2 phi2_n phi2e phi2e_n v
 .ends
 
 .subckt modulator xp xn vrefp vrefn vcm iref clk preset d vdd vss
-xloop xp xn vrefp vrefn vcm iref clk preset d i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd vss loop_filter
-xcmp sump sumn latch d d_n vdd vss comparator
+xloop xp xn vrefp vrefn vcm iref clk preset v i1p i1n i2p i2n vg1p vg1n sump sumn latch vdd vss loop_filter
+xcmp sump sumn latch v v_n d vdd vss comparator
 .ends

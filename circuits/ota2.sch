@@ -380,56 +380,6 @@ N 1390 460 1390 480 {lab=cmfb}
 N 1390 400 1390 390 {lab=cmfb_gate}
 C {lab_pin.sym} 1390 390 0 0 {name=l54 lab=cmfb_gate}
 
-C {capa.sym} 2330 90 0 0 {name=c_wire_outp m=1 value=5f footprint=1206 device="wire load"}
-T {output routing} 2345 110 0 0 0.2 0.2 {}
-N 2330 120 2330 130 {lab=vss}
-C {lab_pin.sym} 2330 130 0 0 {name=l55 lab=vss}
-
-C {capa.sym} 120 430 0 0 {name=c_wire_inp m=1 value=3f footprint=1206 device="wire load"}
-T {input routing} 135 448 0 0 0.2 0.2 {}
-N 120 460 120 470 {lab=vss}
-C {lab_pin.sym} 120 470 0 0 {name=l56 lab=vss}
-
-C {capa.sym} 440 750 0 0 {name=c_wire_fold_p m=1 value=3f footprint=1206 device="wire load"}
-T {folding node} 455 768 0 0 0.2 0.2 {}
-N 440 780 440 790 {lab=vss}
-C {lab_pin.sym} 440 790 0 0 {name=l57 lab=vss}
-
-C {capa.sym} 440 210 0 0 {name=c_wire_top_p m=1 value=2f footprint=1206 device="wire load"}
-T {pmos cascode source} 455 228 0 0 0.2 0.2 {}
-N 440 240 440 250 {lab=vss}
-C {lab_pin.sym} 440 250 0 0 {name=l58 lab=vss}
-
-C {capa.sym} 2330 930 0 0 {name=c_wire_outn m=1 value=5f footprint=1206 device="wire load"}
-T {output routing} 2345 872 0 0 0.2 0.2 {}
-N 2330 960 2330 980 {lab=vss}
-
-C {capa.sym} 200 530 0 0 {name=c_wire_inn m=1 value=3f footprint=1206 device="wire load"}
-T {input routing} 215 548 0 0 0.2 0.2 {}
-N 200 560 200 570 {lab=vss}
-C {lab_pin.sym} 200 570 0 0 {name=l59 lab=vss}
-
-C {capa.sym} 1040 750 0 1 {name=c_wire_fold_n m=1 value=3f footprint=1206 device="wire load"}
-T {folding node} 1025 768 0 1 0.2 0.2 {}
-N 1040 780 1040 790 {lab=vss}
-C {lab_pin.sym} 1040 790 0 1 {name=l60 lab=vss}
-
-C {capa.sym} 1040 210 0 1 {name=c_wire_top_n m=1 value=2f footprint=1206 device="wire load"}
-T {pmos cascode source} 1025 228 0 1 0.2 0.2 {}
-N 1040 240 1040 250 {lab=vss}
-C {lab_pin.sym} 1040 250 0 1 {name=l61 lab=vss}
-
-C {capa.sym} 740 390 0 0 {name=c_wire_tail m=1 value=3f footprint=1206 device="wire load"}
-T {tail node} 755 408 0 0 0.2 0.2 {}
-N 740 420 740 430 {lab=vss}
-C {lab_pin.sym} 740 430 0 0 {name=l62 lab=vss}
-
-C {capa.sym} 1390 530 0 0 {name=c_wire_cmfb m=1 value=2f footprint=1206 device="wire load"}
-T {cmfb control} 1405 548 0 0 0.2 0.2 {}
-N 1390 480 1390 500 {lab=cmfb}
-N 1390 560 1390 570 {lab=vss}
-C {lab_pin.sym} 1390 570 0 0 {name=l63 lab=vss}
-
 T {preset} 2500 150 0 0 0.3 0.3 {}
 T {high from power-up until the bias has settled} 2500 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=s_preset_outp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -1,7 +1,7 @@
 import os
 import unittest
 
-from tools.merge_fingers import merge
+from tools.merge_fingers import merge, resistor_names
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -29,6 +29,12 @@ class MergeFingers(unittest.TestCase):
     def test_shorted_dummy_dropped_and_capacitor_kept(self):
         self.assertFalse(any(d[1:5] == ["vss"] * 4 for d in self.devices))
         self.assertIn("Cw0 a b 1e-15", self.lines)
+
+
+    def test_resistor_takes_the_schematic_name(self):
+        names = resistor_names("Rstrap ctrl_gate ctrl sky130_fd_pr__res_generic_m1 W=1 L=1 m=1\n")
+        lines = merge("R7 ctrl ctrl_gate sky130_fd_pr__res_generic_m1 w=1 l=1\n", names).splitlines()
+        self.assertEqual(lines, ["Rstrap ctrl ctrl_gate sky130_fd_pr__res_generic_m1 w=1 l=1"])
 
 
 if __name__ == "__main__":

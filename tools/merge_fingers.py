@@ -1,7 +1,8 @@
 # Magic writes every finger as a device of its own, which doubles the whole-circuit run time.
 # Fingers that share model, size, gate, body and channel nets become one instance with m set
 # to their number and their mean junction geometry; dummies with one net on all four terminals
-# are dropped, and capacitors are kept as written.
+# are dropped, and capacitors are kept as written. Magic numbers its resistors, so a resistor whose
+# model and nets match one of the schematic's takes that one's name, which benches alter.
 
 import re
 import sys
@@ -19,10 +20,24 @@ def parse(line):
     return nets, model, params
 
 
-def merge(text):
+def resistor_names(text):
+    names = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "rR":
+            names[(fields[3], frozenset(f.lower() for f in fields[1:3]))] = fields[0]
+    return names
+
+
+def merge(text, names=None):
     out = []
     groups = OrderedDict()
     for line in text.splitlines():
+        fields = line.split()
+        if names and len(fields) >= 4 and fields[0][0] in "rR":
+            key = (fields[3], frozenset(f.lower() for f in fields[1:3]))
+            if key in names:
+                line = " ".join([names[key]] + fields[1:])
         if not re.match(r"[xXmM]\S*\s", line) or "fet" not in line:
             out.append(("line", line))
             continue
@@ -60,9 +75,10 @@ def merge(text):
 
 def main():
     source, target = sys.argv[1:3]
+    names = resistor_names(open(sys.argv[3]).read()) if len(sys.argv) > 3 else None
     text = open(source).read()
     with open(target, "w") as handle:
-        handle.write(merge(text))
+        handle.write(merge(text, names))
 
 
 if __name__ == "__main__":

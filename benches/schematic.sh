@@ -1,15 +1,16 @@
 #!/bin/bash
-# run an ota1 bench deck on the committed ota1 schematic in place of the listed netlist,
-# for rows that the specification judges on the schematic
+# run a bench deck on a drawn cell's committed schematic in place of its listed netlist, for rows
+# that the specification judges on the schematic and for decks that probe devices by name
 set -euo pipefail
-deck=$1
+cell=$1
+deck=$2
 name=$(basename "$deck" .sp)_schematic
 run=$SIGNOFF_DIR/$name.sp
 {
   echo "$name: $(head -n 1 "$deck")"
   echo ".include $SIGNOFF_HEADER"
-  awk '/^[.]subckt ota1 /{skip=1} !skip{print} /^[.]ends/{skip=0}' "$SIGNOFF_NETLIST"
-  cat build/cells/ota1.spice
+  awk -v cell="$cell" '$1 == ".subckt" && $2 == cell {skip=1} !skip{print} /^[.]ends/{skip=0}' "$SIGNOFF_NETLIST"
+  cat "build/cells/$cell.spice"
   sed -e 1d -e "s|^[.]include benches/|.include $PWD/benches/|" "$deck"
 } > "$run"
 cd "$SIGNOFF_DIR"
