@@ -1,5 +1,7 @@
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
 
+source layout/draw.tcl
+
 # devices, sizes and nets come from the schematic's netlist (make netlists)
 set netlist build/netlist/ota1.spice
 
@@ -28,33 +30,6 @@ set dummies {
     d_top       {pfet_01v8      64  2     8  vdd vdd vdd vdd}
     d_n_aux_in  {pfet_01v8_lvt  8   0.35  4  n_aux_tail n_aux_tail n_aux_tail n_aux_tail}
     d_p_aux_in  {nfet_01v8_lvt  8   0.5   4  vss vss vss vss}
-}
-
-# one line per kit device: name, then its nets, then the model and its parameters
-proc read_netlist {path} {
-    set handle [open $path]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $handle
-    set found {}
-    foreach line $lines {
-        if {![regexp -nocase {^x(\S+)\s+(.*?)\s+sky130_fd_pr__(\S+)\s+(.*)$} $line -> name nets model parameters]} {
-            continue
-        }
-        set values {}
-        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $parameters] {
-            dict set values [string tolower $key] $value
-        }
-        dict set found [string tolower $name] [list [string tolower $model] $nets $values]
-    }
-    if {![dict size $found]} {error "no kit devices in $path"}
-    return $found
 }
 
 set schematic [read_netlist $netlist]
@@ -199,8 +174,6 @@ set gap 1.4
 set track_pitch 0.8
 set spine_pitch 1.0
 set column_offsets {S -1.2 G -0.4 B 0.4 D 1.2}
-
-source layout/draw.tcl
 
 # track requests: net -> list of {channel x}
 array set taps {}

@@ -2,49 +2,6 @@
 
 source layout/draw.tcl
 
-# tap ring round a row on the box's centre line, with metal1 over it; an nwell row gets its well
-proc guard_ring {kind x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
-    rect m1 [expr {$x1 - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
-    rect m1 [expr {$x2 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
-    if {$kind eq "nwell"} {
-        sky130::nwell_draw
-    } else {
-        sky130::subconn_guard_draw
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        box [ongrid [expr {$a + 0.35}]]um [ongrid [expr {$b - 0.085}]]um [ongrid [expr {$c - 0.35}]]um [ongrid [expr {$d + 0.085}]]um
-        sky130::mcon_draw
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        box [ongrid [expr {$a - 0.085}]]um [ongrid [expr {$b + 0.35}]]um [ongrid [expr {$c + 0.085}]]um [ongrid [expr {$d - 0.35}]]um
-        sky130::mcon_draw
-    }
-}
-
-# kit devices of the schematic: name -> model, nets, parameters
-proc read_netlist {path} {
-    set handle [open $path]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^([xr])(\S+)\s+(.*?)\s+sky130_fd_pr__(\S+)\s+(.*)$} $line -> prefix name nets model parameters]} {
-            continue
-        }
-        if {[string tolower $prefix] eq "r"} {set name r$name}
-        set values {}
-        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $parameters] {
-            dict set values [string tolower $key] $value
-        }
-        dict set found [string tolower $name] [list [string tolower $model] $nets $values]
-    }
-    if {![dict size $found]} {error "no kit devices in $path"}
-    return $found
-}
-
 set schematic [read_netlist build/netlist/ota2.spice]
 
 # layout units of each device; every unit has the device's fingers divided evenly

@@ -2,23 +2,6 @@
 
 source layout/draw.tcl
 
-# model, finger width, length and fingers of one device of the schematic's netlist
-proc read_device {path name} {
-    set handle [open $path]
-    set text [string map [list "\n+" " "] [read $handle]]
-    close $handle
-    set pattern "^x$name\\s.*?sky130_fd_pr__(\\S+)\\s.*?L=(\\S+)\\s+W=(\\S+)\\s+nf=(\\S+)"
-    if {![regexp -nocase -line $pattern $text -> model length width fingers]} {
-        error "$name is not in $path"
-    }
-    return [list $model [expr {double($width) / $fingers}] $length $fingers]
-}
-
-proc place {cell x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
 set netlist build/netlist/tgate_in.spice
 lassign [read_device $netlist mp] p_model p_width p_length p_fingers
 lassign [read_device $netlist mn] n_model n_width n_length n_fingers
