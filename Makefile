@@ -47,7 +47,10 @@ build/layout/%_merged.spice: build/layout/%.gds build/netlist/%.spice tools/merg
 	$(PYTHON) tools/merge_fingers.py build/layout/magic/$*.spice $@ build/netlist/$*.spice
 
 doc/ota1_layout.png: build/layout/ota1.gds layout/picture.py
-	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+	$(KLAYOUT_PYTHON) layout/picture.py $@ $<
+
+doc/cells_layout.png: $(foreach cell,$(DRAWN) $(SWITCHES),build/layout/$(cell).gds) layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $@ $(filter %.gds,$^)
 
 setup: build/setup.done
 

@@ -1,18 +1,43 @@
+import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-gds, png = sys.argv[1:3]
+png, gds_files = sys.argv[1], sys.argv[2:]
+
+# every cell side by side at one scale, bottoms aligned, each named below itself
+combined = db.Layout()
+combined.dbu = 0.001
+top = combined.create_cell("cells")
+text_layer = combined.layer(83, 44)
+x = 0.0
+for path in gds_files:
+    source = db.Layout()
+    source.read(path)
+    source_top = source.top_cell()
+    target = combined.create_cell(source_top.name)
+    target.copy_tree(source_top)
+    box = target.dbbox()
+    top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
+    size = min(4.0, box.width() / 2.5)
+    text = db.DText(os.path.splitext(os.path.basename(path))[0], db.DTrans(db.DVector(x, -1.5 * size)))
+    text.size = size
+    top.shapes(text_layer).insert(text)
+    x += box.width() + 10.0
+merged = png + ".gds"
+combined.write(merged)
+
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.load_layout(gds, True)
+view.set_config("text-font", "1")
+view.load_layout(merged, True)
 view.max_hier()
 view.add_missing_layers()
 
-# implants, markers and wells would hide the devices, so only conductors are shown
-shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+# implants, markers and wells would hide the devices, so only conductors and the names are shown
+shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (83, 44)}
 layer = view.begin_layers()
 while not layer.at_end():
     node = layer.current()
@@ -20,4 +45,7 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(png, 1000, 1000)
+bounds = top.dbbox()
+width = 1400 if len(gds_files) > 1 else 1000
+view.save_image(png, width, max(200, int(width * bounds.height() / bounds.width())) if len(gds_files) > 1 else 1000)
+os.remove(merged)
