@@ -2,6 +2,17 @@ bias generator: outputs, set points, supply current and start-up
 
 .param tslow=1u tfast=100n
 
+* ranges that the blocks need
+* vcmi low edge keeps the input pairs saturated at ff_hot, high edge leaves each tail 0.3 V at ss_cold
+.csparam vcmi_low=0.18
+.csparam vcmi_high=0.62
+* n set point low edge keeps the sinks saturated at ss_hot, high edge keeps their cascodes saturated at an output of vdd/2 - 0.3 V
+.csparam n_setpoint_low=0.17
+.csparam n_setpoint_high=0.39
+* p set point low edge keeps the top sources saturated at ss_hot, high edge keeps their cascodes saturated at vdd/2 + 0.3 V
+.csparam p_setpoint_low=0.16
+.csparam p_setpoint_high=0.34
+
 * supply ramps
 vdda vdda 0 pwl(0 0 {tslow} {vdd})
 vddb vddb 0 pwl(0 0 {tfast} {vdd})
@@ -95,7 +106,13 @@ foreach ramp a b
   end
 end
 
-print vbn_v vbnc_v vbp_v vbpc_v vcmi_v supply_ua n_setpoint_v p_setpoint_v startup_us
+* nearest range edge, negative outside
+let vcmi_margin = min(vcmi_v - vcmi_low, vcmi_high - vcmi_v)
+let n_margin = min(n_setpoint_v - n_setpoint_low, n_setpoint_high - n_setpoint_v)
+let p_margin = min(p_setpoint_v - p_setpoint_low, p_setpoint_high - p_setpoint_v)
+let range_margin_mv = 1000 * min(vcmi_margin, min(n_margin, p_margin))
+
+print vbn_v vbnc_v vbp_v vbpc_v vcmi_v supply_ua n_setpoint_v p_setpoint_v startup_us range_margin_mv
 print vcmi_sink_mv vcmi_source_mv vcmi_ripple_mv
 .endc
 .end

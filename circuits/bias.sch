@@ -361,34 +361,6 @@ keeps vsg steady} 645 8 0 0 0.2 0.2 {}
 N 550 -60 630 -60 {lab=vbpc}
 C {lab_pin.sym} 630 0 0 0 {name=l43 lab=vdd}
 
-C {capa.sym} -170 330 0 0 {name=Cwvbn m=1 value=5f footprint=1206 device="wire load"}
-T {bias line to the blocks} -155 350 0 0 0.2 0.2 {}
-N -170 300 -110 300 {lab=vbn}
-N -170 360 -170 400 {lab=vss}
-
-C {capa.sym} 1040 90 0 0 {name=Cwvbnc m=1 value=5f footprint=1206 device="wire load"}
-T {bias line to
-the blocks} 1055 108 0 0 0.2 0.2 {}
-N 960 60 1040 60 {lab=vbnc}
-C {lab_pin.sym} 1040 120 0 0 {name=l44 lab=vss}
-
-C {capa.sym} 430 90 0 0 {name=Cwvbp m=1 value=5f footprint=1206 device="wire load"}
-T {bias line to
-the blocks} 445 108 0 0 0.2 0.2 {}
-N 350 60 430 60 {lab=vbp}
-C {lab_pin.sym} 430 120 0 0 {name=l45 lab=vss}
-
-C {capa.sym} 630 90 0 0 {name=Cwvbpc m=1 value=5f footprint=1206 device="wire load"}
-T {bias line to
-the blocks} 645 108 0 0 0.2 0.2 {}
-N 550 60 630 60 {lab=vbpc}
-C {lab_pin.sym} 630 120 0 0 {name=l46 lab=vss}
-
-C {capa.sym} 1880 290 0 0 {name=Cwvcmi m=1 value=5f footprint=1206 device="wire load"}
-T {bias line to the blocks} 1935 284 0 0 0.2 0.2 {}
-N 1800 260 1880 260 {lab=vcmi}
-N 1880 320 2100 320 {lab=vss}
-
 N 2080 -340 2140 -340 {lab=vbn}
 C {lab_pin.sym} 2080 -340 0 0 {name=l47 lab=vbn}
 N 2080 -280 2140 -280 {lab=vbnc}
