@@ -436,3 +436,83 @@ the clock generator is unchanged. With one whole-circuit run a corner, the
 45 us run took 8.7 minutes at tt, 8.6 at ss_cold, 8.2 at ss_hot and 12.0 at
 ff_cold in the clean-clone CI of e4bc292 on 8 shared cores, so ff_cold stays over the
 10-minute budget and in signoff/pending.
+
+Output common mode of OTA1 off at fast and hot
+----------------------------------------------
+
+Runs of the whole-circuit deck at ff, 1.98 V, 85 C put OTA1's output common
+mode 17 to 20 mV above vdd/2 at the sample instants (extracted OTA1, 0.2 V
+input, 5 to 8 us after the supply ramp), so start-up never ended there, and
+12 to 16 mV below it at ss_cold. The switched-capacitor CMFB stores vcm
+minus its reference on the refresh capacitors, so the output common mode
+settles off vcm by the difference between the control voltage that the
+cmfb sinks need and that reference. The reference was vbnl, the fixed sinks'
+own gate, and the current that the cmfb sinks must carry is the tail's half
+plus the top source less the fixed sink, which follows the ratio of the PMOS
+and NMOS currents over process and temperature.
+
+The reference is now the gate of a diode in an eighth-scale replica of the
+folding branch (m_cmref_tail, m_cmref_top, m_cmref_sink, m_cmref_diode). A
+first replica with the top source's drain on the diode gave -22 to -12 mV
+over the five corners on the schematic: the main top sources work at 0.25 V
+of drain voltage and the replica's at 1.0 V. A cascode at vbpc
+(m_cmref_pcas) puts the replica's top source at the main one's drain
+voltage within 6 mV, and gave -20 to -9 mV. The rest was the replica sinks'
+finger width, 2.5 um against the main sinks' 5 um, which the models bin
+apart; one 5 um finger each gave +2.4 to +7.8 mV, and 5.25 um of length on
+the diode trims the remaining systematic part (charge injection and drain
+voltages). With long_n_src now a whole p-unit (8 um) the schematic gives
+-1.1 to +3.8 mV and the extracted OTA1 +1.4 to +6.3 mV at the five corners
+(same deck). The replica draws 10 uA.
+
+Switch cell rings 0.3 um apart
+------------------------------
+
+With 0.3 um between the PMOS n-tap ring and the NMOS p-tap ring of a switch
+cell, Magic reported nwell.1 and diff/tap.10 along the PMOS ring's right
+side, and KLayout reported nothing. Every switch cell keeps 0.4 um between
+the two rings' taps, which is clean in both.
+
+OTA2 layout: shared track heights and unequal twins
+---------------------------------------------------
+
+The two cascodes' inner drain stripes sat 0.69 um apart, and their outp and
+outn half-tracks share one height, so the script's own overlap check
+stopped; a 1 um space between the cascodes and a 0.2 um track overhang
+cleared it. In an ABBA row one net's track spanned the whole row and its
+twin's only the centre, which gave inp 4.14 against inn 3.43 fF and top_p
+16.8 against top_n 15.0 fF; every differential track that crosses the
+centre line is now as long as its twin (within 1.5%). The extracted
+netlist first failed ota2_ac, which opens the CMFB loop by altering rcmfb
+by name while Magic numbers its resistors; tools/merge_fingers.py now gives
+an extracted resistor the name of the schematic resistor with the same
+model and nets.
+
+Clock generator layout: ring corners, metal3 notches and MIM keep-outs
+----------------------------------------------------------------------
+
+In the mirrored stripe the ring procedure received its corners in reverse
+order, so the side contacts ran 0.4 um past the ring (licon.7, nwell.1,
+nwell.2a, diff/tap.10); the procedure now sorts its corners. The 0.33 um
+via2 landings stood 15 nm proud of 0.30 um metal3 tracks and left notches
+under the metal3 spacing (120 errors in KLayout, 260 in Magic); the tracks
+are 0.34 um and run 0.23 um past their last via. The via stacks at the
+resistor heads fell under the metal3 minimum area and now get a 0.6 by
+0.5 um pad. A q strap ran 0.11 um from a gap MIM's bottom-plate metal4, and
+the q and r via3 landings stood 0.5 um from that MIM where metal3 must keep
+1.2 um from the bottom plate and 1.34 um from capm; the MIMs were raised and
+those drops start 1.6 um from the plate edge.
+
+Bias cell layout: wells, ring corners and a spine short
+-------------------------------------------------------
+
+The PMOS rows' wells stopped 0.6 um apart (nwell.2a, 1.27 um); each well
+now reaches 0.8 um past its ring, so neighbours merge. The kit's guard ring
+with contacts on all four sides made them collide at the corners (ct.2,
+m1.1, mcon.2); the rings are contacted on the rail side only. LVS first
+shorted mirror to vss and nvbpc to iref, because the resistor block's metal2
+tracks sat at the device rows' track heights where both reach the spine;
+they now run in bands above and below the rows. vcmi coupled 10.6 fF into
+iref and 5.3 fF into vbpc through neighbouring tracks; a vss shield track
+beside vcmi in each channel and vcmi between vdd and vss on the spine bring
+those to 1.2 and 0.5 fF.
