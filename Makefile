@@ -29,7 +29,7 @@ build/cells/%.spice: build/netlist/%.spice
 	sed -e 's/^[*][*][.]subckt/.subckt/' -e 's/^[*][*][.]ends/.ends/' -e '/^[.]end$$/d' $< > $@
 
 # drawn blocks; the four switch cells share one configuration
-DRAWN := ota1 ota2 clkgen bias
+DRAWN := ota1 ota2 clkgen bias comparator
 SWITCHES := tgate_in tgate_mid tgate_n tgate_ns
 configuration = $(if $(filter $(1),$(SWITCHES)),signoff/switches.toml,signoff/$(1).toml)
 

@@ -339,37 +339,13 @@ N 3350 20 3350 200 {lab=v}
 N 3120 20 3350 20 {lab=v}
 N 3440 60 3210 60 {lab=v_n}
 
-C {capa.sym} 620 -50 0 0 {name=c_wire_pre_p m=1 value=2f footprint=1206 device="wire load"}
-T {preamplifier output} 635 -32 0 0 0.2 0.2 {}
-C {capa.sym} 1780 -130 0 0 {name=c_wire_op m=1 value=2f footprint=1206 device="wire load"}
-T {latch node} 1795 -112 0 0 0.2 0.2 {}
 N 1780 -100 1780 -80 {lab=vss}
 C {lab_pin.sym} 1780 -80 0 1 {name=l37 lab=vss}
-C {capa.sym} 1970 20 0 0 {name=c_wire_xp m=1 value=1f footprint=1206 device="wire load"}
-T {input pair drain} 1985 38 0 0 0.2 0.2 {}
-C {capa.sym} 100 90 0 1 {name=c_wire_inp m=1 value=2f footprint=1206 device="wire load"}
-T {input routing} 85 108 0 1 0.2 0.2 {}
-C {capa.sym} 2560 30 0 1 {name=c_wire_bp m=1 value=1f footprint=1206 device="wire load"}
-T {buffer output} 2545 48 0 1 0.2 0.2 {}
-C {capa.sym} 140 -50 0 1 {name=c_wire_pre_n m=1 value=2f footprint=1206 device="wire load"}
-T {preamplifier output} 125 -32 0 1 0.2 0.2 {}
-C {capa.sym} 1060 -130 0 1 {name=c_wire_on m=1 value=2f footprint=1206 device="wire load"}
-T {latch node} 1045 -112 0 1 0.2 0.2 {}
 N 1060 -100 1060 -80 {lab=vss}
 C {lab_pin.sym} 1060 -80 0 0 {name=l38 lab=vss}
-C {capa.sym} 870 20 0 1 {name=c_wire_xn m=1 value=1f footprint=1206 device="wire load"}
-T {input pair drain} 855 38 0 1 0.2 0.2 {}
-C {capa.sym} 660 90 0 0 {name=c_wire_inn m=1 value=2f footprint=1206 device="wire load"}
-T {input routing} 675 108 0 0 0.2 0.2 {}
-C {capa.sym} 2320 30 0 0 {name=c_wire_bn m=1 value=1f footprint=1206 device="wire load"}
-T {buffer output} 2335 48 0 0 0.2 0.2 {}
-C {capa.sym} 3840 -110 0 0 {name=c_wire_v m=1 value=3f footprint=1206 device="wire load"}
-T {output routing} 3855 -92 0 0 0.2 0.2 {}
 N 3840 -140 3920 -140 {lab=v}
 N 3840 -80 3840 -60 {lab=vss}
 C {lab_pin.sym} 3840 -60 0 0 {name=l39 lab=vss}
-C {capa.sym} 3840 130 0 0 {name=c_wire_v_n m=1 value=3f footprint=1206 device="wire load"}
-T {output routing} 3855 148 0 0 0.2 0.2 {}
 N 3840 100 3920 100 {lab=v_n}
 N 3840 160 3840 180 {lab=vss}
 C {lab_pin.sym} 3840 180 0 0 {name=l40 lab=vss}
