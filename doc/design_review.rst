@@ -6,7 +6,9 @@ working concrete cases by hand calculation, the SKY130 model cards and
 behavioural runs of the loop equations. A second review of the plan added the
 decimator case R9, and a review of the built schematics added R10 to R13.
 A review of the plan's steps beyond the specification, by hand calculation
-alone, added B1 to B5. The table keeps each failing case, its severity, the fix taken into the design and
+alone, added B1 to B5, and a review before the modulator is assembled added
+C1 to C7, of which C5 and C6 are built and C1 to C4 and C7 come with the
+assembled layout. The table keeps each failing case, its severity, the fix taken into the design and
 the test or run that covers it. The recorded results follow the table.
 
 .. list-table::
@@ -182,6 +184,25 @@ the test or run that covers it. The recorded results follow the table.
        reference.
      - The modulator bench's start-up figure at every corner, 4 us or
        less.
+   * - C5
+     - The port d is the SR latch's output and clkgen's DAC gating input at
+       once, and no bench loads it; a pad or route of 0.5 to 5 pF holds the
+       old bit for tens of ns of phi2.
+     - high
+     - The latch's outputs v and v_n stay inside the loop; a three-inverter
+       buffer in the comparator cell drives d, sized for 1 pF with edges of
+       2 ns or less at ss_cold.
+     - The whole-circuit run at every corner with 1 pF on d.
+   * - C6
+     - OTA1's output common mode sits 16 to 21 mV above vdd/2 at ff,
+       1.98 V, 85 C, so start-up never ends there, and 12 to 16 mV below
+       it at ss_cold.
+     - high
+     - ff_hot joins the locked corners; OTA1's CMFB reference is the gate
+       of a diode in an eighth-scale replica of its folding branch, which
+       tracks the sinks' share over corners.
+     - Every row at the five corners; the common modes at the sample
+       instants at each corner, before and after.
 
 Recorded results
 ----------------
