@@ -85,7 +85,7 @@ cport d 0 1p
 
 .control
 set num_threads=1
-save vdd latch v sump sumn drive phi2e i(vcmp)
+save vdd latch v d sump sumn drive phi2e i(vcmp)
 
 * offset by bisection of the drive, 15 mV either side, one decision a clock: the drive is
 * set in mid phi2, the summing node tracks it in the next phi1 and the latch decides on it
@@ -178,6 +178,12 @@ let high = 0.9*supply
 let low = 0.1*supply
 let difference = v(sump) - v(sumn)
 let decision_time_loop_ns = 0
+
+* port edges, 10 to 90%, into the datasheet's 1 pF
+meas tran port_rise trig v(d) val=$&low rise=1 targ v(d) val=$&high rise=1
+meas tran port_fall trig v(d) val=$&high fall=1 targ v(d) val=$&low fall=1
+let port_edge_ns = 1e9*max(port_rise, port_fall)
+print port_edge_ns
 let reset_margin_ns = 100
 let overdrive_mv = 100
 let wrong_decisions = 0

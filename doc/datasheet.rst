@@ -12,7 +12,9 @@ cascodes are each regulated by a folded-cascode auxiliary amplifier. The
 decimator divides the bitstream by 16 and delivers 13-bit words at 320 kHz.
 
 The modulator is the subcircuit ``modulator`` in circuits/modulator.spice,
-built from the xschem leaf cells in circuits/. Only OTA1 is laid out. The
+built from the xschem leaf cells in circuits/. Every active leaf cell and
+switch is drawn in Magic and simulated from its extracted layout; the
+capacitors and the assembled modulator are not drawn yet. The
 decimator is the SystemVerilog module ``sinc3`` in rtl/sinc3.sv, described in
 the Decimator manual.
 
@@ -50,7 +52,10 @@ Pins
    * - d
      - digital out
      - bitstream, high for +1; the comparator decides at the end of phi1
-       and d holds until the next decision
+       and d holds until the next decision. d has a buffer of its own,
+       apart from the loop's own decision, and drives 1 pF or less with
+       edges of 2 ns or less at 1.62 V and -40 C (1.5 ns simulated); every
+       whole-circuit run loads it with 1 pF
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -108,8 +113,9 @@ Operating conditions
      -
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
-resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high passives) and
-ff_cold (ff, 1.98 V, -40 C, low passives).
+resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high passives),
+ff_cold (ff, 1.98 V, -40 C, low passives) and ff_hot (ff, 1.98 V, 85 C, low
+passives).
 
 Loop
 ----

@@ -2,462 +2,475 @@
 
 source layout/draw.tcl
 
-# devices, sizes and nets come from the schematic's netlist (make netlists)
-set netlist build/netlist/ota1.spice
+set schematic [read_netlist build/netlist/ota1.spice]
 
-# layout units of each device in drawing order, the refresh and preset switches after them with one each;
-# d_ devices are dummies, which the schematic leaves out
+# layout units of each device; every unit has the device's fingers divided evenly
 set units {
-    m_tail 2  m_in_p 4  m_in_n 4  d_in 2
-    m_long_n_src 1  m_long_n_diode 1  m_long_p_src 1  m_long_p_diode 1
-    m_cmref_tail 1  m_cmref_top 1  m_cmref_pcas 1  m_cmref_sink 1  m_cmref_diode 1
-    m_sink_p 4  m_sink_n 4  m_sink_cm_p 4  m_sink_cm_n 4  d_sink 4
-    m_ncas_p 1  m_ncas_n 1  m_pcas_p 1  m_pcas_n 1  m_top_p 4  m_top_n 4  d_top 2
-    n_aux_tail 1  n_aux_in_p 1  n_aux_in_n 1  d_n_aux_in 2  n_aux_sink_p 1  n_aux_sink_n 1
-    n_aux_ncas_p 1  n_aux_ncas_n 1  n_aux_pcas_p 1  n_aux_pcas_n 1  n_aux_top_p 1  n_aux_top_n 1
-    n_aux_cm_tail 1  n_aux_cm_sense_p 1  n_aux_cm_sense_n 1  n_aux_cm_ref 1  n_aux_cm_diode 1
-    n_aux_cm_dump_diode 1
-    p_aux_tail 1  p_aux_in_p 1  p_aux_in_n 1  d_p_aux_in 2  p_aux_top_p 1  p_aux_top_n 1
-    p_aux_pcas_p 1  p_aux_pcas_n 1  p_aux_ncas_p 1  p_aux_ncas_n 1  p_aux_sink_p 1  p_aux_sink_n 1
-    p_aux_cm_tail 1  p_aux_cm_sense_p 1  p_aux_cm_sense_n 1  p_aux_cm_ref 1  p_aux_cm_diode 1
-    p_aux_cm_dump_diode 1
+    m_top_p 4  m_top_n 4  m_tail 2  m_in_p 4  m_in_n 4  m_sink_p 4  m_sink_n 4  m_sink_cm_p 4  m_sink_cm_n 4
+}
+set bottom_gates {
+    m_in_n m_pcas_n m_ncas_n n_aux_in_n p_aux_in_n
+    s_refresh_out_p_phi1_p s_refresh_out_p_phi2_p s_refresh_ctrl_p_phi1_p s_refresh_ctrl_p_phi2_p
+    s_refresh_out_n_phi1_p s_refresh_out_n_phi2_p s_refresh_ctrl_n_phi1_p s_refresh_ctrl_n_phi2_p
+    s_refresh_out_p_phi1_n s_refresh_out_p_phi2_n s_refresh_ctrl_p_phi1_n s_refresh_ctrl_p_phi2_n
+    s_refresh_out_n_phi1_n s_refresh_out_n_phi2_n s_refresh_ctrl_n_phi1_n s_refresh_ctrl_n_phi2_n
+    s_preset_outp s_preset_outn s_preset_cmfb
 }
 
-# dummies: model, total W, L, fingers, drain gate source body
-set dummies {
-    d_in        {pfet_01v8_lvt  24  0.5   4  tail tail tail tail}
-    d_sink      {nfet_01v8      20  5     4  vss vss vss vss}
-    d_top       {pfet_01v8      64  2     8  vdd vdd vdd vdd}
-    d_n_aux_in  {pfet_01v8_lvt  8   0.35  4  n_aux_tail n_aux_tail n_aux_tail n_aux_tail}
-    d_p_aux_in  {nfet_01v8_lvt  8   0.5   4  vss vss vss vss}
-}
+set switches_p {s_refresh_ctrl_p_phi2 s_refresh_out_p_phi2 s_refresh_out_p_phi1 s_refresh_ctrl_p_phi1}
+set switches_n [string map {_p_ _n_} [lreverse $switches_p]]
+set switches [concat $switches_p $switches_n]
 
-set schematic [read_netlist $netlist]
-set capacitors {}
-dict for {name entry} $schematic {
-    lassign $entry model nets values
-    if {$model eq "cap_mim_m3_1"} {
-        lappend capacitors $name [dict get $values w] [dict get $values l] {*}$nets
-    } elseif {[string match s_* $name]} {
-        dict set units $name 1
-    } elseif {![dict exists $units $name]} {
-        error "$name of the schematic has no place in the layout"
-    }
-}
-
-# name, model, total W, L, fingers, units, drain gate source body
-set devices {}
-dict for {name count} $units {
-    if {[dict exists $dummies $name]} {
-        lassign [dict get $dummies $name] model width length fingers
-        set nets [lrange [dict get $dummies $name] 4 end]
-    } else {
-        lassign [dict get $schematic $name] model nets values
-        lassign [list [dict get $values w] [dict get $values l] [dict get $values nf]] width length fingers
-    }
-    lappend devices $name $model $width $length $fingers $count {*}$nets
-}
-
-# rows from top to bottom, one unit of a device per entry; matched groups are common-centroid
-set switches_p {}
-set switches_n {}
-foreach side {p n} {
-    foreach node [list refresh_out_$side refresh_ctrl_$side] {
-        foreach phase {phi1 phi2} {
-            lappend switches_p s_${node}_${phase}_p
-            lappend switches_n s_${node}_${phase}_n
-        }
-    }
-}
-lappend switches_p s_preset_outp
-lappend switches_n s_preset_outn s_preset_cmfb
+# rows from top to bottom: name, centred group, tracks (net and offsets from the diffusion centre,
+# top and bottom meaning the gate contacts), groups (body, dummy as model w l nf, units);
+# d is a dummy and -N a space of N um
 set rows [list \
-    [list d_top m_top_p m_top_n m_top_n m_top_p m_top_p m_top_n m_top_n m_top_p d_top] \
-    [list m_cmref_top m_cmref_tail m_long_p_diode m_long_n_src n_aux_tail p_aux_cm_tail m_tail m_tail \
-         m_cmref_pcas m_pcas_p m_pcas_n] \
-    [list d_in m_in_p m_in_n m_in_n m_in_p m_in_p m_in_n m_in_n m_in_p d_in \
-         d_n_aux_in n_aux_in_p n_aux_in_n d_n_aux_in] \
-    [concat $switches_p [list n_aux_cm_diode n_aux_cm_dump_diode n_aux_top_p n_aux_top_n \
-         p_aux_cm_sense_p p_aux_cm_ref p_aux_cm_sense_n n_aux_pcas_p n_aux_pcas_n c_comp_p_p c_comp_p_n \
-         p_aux_top_p p_aux_pcas_p p_aux_pcas_n p_aux_top_n]] \
-    [list n_aux_cm_tail n_aux_cm_sense_p n_aux_cm_ref n_aux_cm_sense_n p_aux_cm_diode p_aux_cm_dump_diode \
-         p_aux_tail p_aux_sink_p p_aux_sink_n p_aux_ncas_p p_aux_ncas_n n_aux_sink_p n_aux_sink_n \
-         n_aux_ncas_p n_aux_ncas_n m_ncas_p m_ncas_n d_p_aux_in p_aux_in_p p_aux_in_n d_p_aux_in] \
-    [list c_refresh_p c_refresh_n c_load_p c_sense_p c_sense_n c_load_n c_feed_n_p c_feed_n_n] \
-    [concat $switches_n [list m_cmref_diode m_cmref_sink m_long_p_src m_long_n_diode]] \
-    [list d_sink m_sink_p m_sink_n m_sink_n m_sink_p m_sink_p m_sink_n m_sink_n m_sink_p d_sink] \
-    [list d_sink m_sink_cm_p m_sink_cm_n m_sink_cm_n m_sink_cm_p m_sink_cm_p m_sink_cm_n m_sink_cm_n \
-         m_sink_cm_p d_sink] \
+    [list sources 0 \
+        {vdd {2.8 -2.8} top_p 1.0 top_n -1.0 vbpl {top 0} cmref_top 0} \
+        [list [list vdd {pfet_01v8 8 2 1} \
+            {d m_long_p_diode m_top_p m_top_n m_top_n m_top_p m_top_p m_top_n m_top_n m_top_p m_cmref_top d}]]] \
+    [list tail 0 \
+        {vdd 1.4 tail 0 vbnl 0 n_aux_tail 0 p_aux_fold_p 0 p_aux_fold_n 0 p_aux_cm_tail 0 vcmref 0 vbp top} \
+        [list [list vdd {pfet_01v8 4 1 1} \
+            {d m_long_n_src n_aux_tail -7.96 m_tail m_tail -4 p_aux_top_p p_aux_top_n p_aux_cm_tail m_cmref_tail d}]]] \
+    [list input 1 \
+        {n_aux_tail 0 n_aux_fold_p 0.6 n_aux_fold_n -0.6 tail {0 2.2 -2.2} fold_p 1.32 fold_n -1.32 inp top inn bottom
+         p_aux_cm_tail -1.2 p_aux_cm_dump -1.8 p_aux_cm 0 gate_p_p 1.6 vbpc 2.2 gate_p_n 1.6} \
+        [list [list n_aux_tail {pfet_01v8_lvt 2 0.35 1} {d n_aux_in_p n_aux_in_n d}] \
+            [list tail {pfet_01v8_lvt 6 0.5 1} {d m_in_p m_in_n m_in_n m_in_p m_in_p m_in_n m_in_n m_in_p d}] \
+            [list p_aux_cm_tail {} {p_aux_cm_sense_p p_aux_cm_ref p_aux_cm_sense_n}]]] \
+    [list pcascodes 1 \
+        {vdd 2.2 top_p 1.5 top_n 0.9 outp -0.7 outn -0.7 gate_p_p {top 0.3} gate_p_n {bottom -0.9}
+         n_aux_cm_dump {4.52 0.3} n_aux_cm {top 0.3} vbpc 3.92 n_aux_top_p -0.3 n_aux_top_n -0.3
+         gate_n_p -0.9 gate_n_n -0.9 p_aux_fold_p -0.3 p_aux_fold_n -0.3 vcmref 0.3 cmref_top -0.3} \
+        [list [list vdd {} {n_aux_top_p n_aux_pcas_p n_aux_cm_dump_diode n_aux_cm_diode -0.9 n_aux_pcas_n n_aux_top_n -14}] \
+            [list vdd {pfet_01v8_lvt 4 0.5 1} {d m_pcas_p m_pcas_n d}] \
+            [list vdd {} {-16 p_aux_pcas_p -1 p_aux_pcas_n m_cmref_pcas}]]] \
+    [list ncascodes 1 \
+        {vss -2.2 vbpl 0 n_aux_cm_tail -0.9 n_aux_fold_p -1.5 n_aux_fold_n -1.5 n_aux_cm_dump 0.3 n_aux_cm -0.3
+         gate_n_p {top 0.3} gate_n_n {bottom 0.3 5.175} vbnc 3.375 vbn 3.975 vbnl 4.575
+         fold_p 0.6 fold_n 0.6 outp -0.6 outn -0.6 top_p top top_n bottom p_aux_tail -0.6
+         p_aux_fold_p 0.6 p_aux_fold_n 0.6 gate_p_p -1.5 gate_p_n 0.3 p_aux_bottom_p -0.9 p_aux_bottom_n -0.9
+         p_aux_cm {4.575 -0.3} p_aux_cm_dump {4.575 -0.3}} \
+        [list [list vss {} {m_long_p_src n_aux_cm_tail n_aux_sink_p n_aux_ncas_p n_aux_cm_sense_p n_aux_cm_ref
+             n_aux_cm_sense_n n_aux_ncas_n n_aux_sink_n}] \
+            [list vss {nfet_01v8_lvt 2 0.5 1} {d m_ncas_p m_ncas_n d}] \
+            [list vss {nfet_01v8_lvt 2 0.5 1} {p_aux_ncas_p p_aux_sink_p p_aux_cm_diode p_aux_sink_n p_aux_ncas_n
+             p_aux_cm_dump_diode p_aux_tail d p_aux_in_p p_aux_in_n d}]]] \
+    [list sinks 0 \
+        {vss {1.8 -1.8} fold_p 0.6 fold_n -0.6 vcmref {0 top} vbnl top} \
+        [list [list vss {nfet_01v8 5 5 1} \
+            {d m_sink_p m_sink_n m_sink_n m_sink_p m_sink_p m_sink_n m_sink_n m_sink_p m_cmref_sink m_cmref_diode d}]]] \
+    [list sinks_cm 0 \
+        {vss {1.8 -1.8} fold_p 0.6 fold_n -0.6 vbnl {0 top} cmfb top} \
+        [list [list vss {nfet_01v8 5 5 1} \
+            {m_long_n_diode d m_sink_cm_n m_sink_cm_p m_sink_cm_p m_sink_cm_n m_sink_cm_n m_sink_cm_p m_sink_cm_p
+             m_sink_cm_n d}]]] \
+    [list pswitches 0 \
+        {refresh_ctrl_p 0.9 refresh_ctrl_n 0.9 refresh_out_p 1.5 refresh_out_n 1.5 vcm 2.1 outp 2.7 outn 2.7
+         cmfb 3.3 vcmref 3.9 phi1_n -1.1 phi2_n -1.7 vdd -2.3} \
+        [list [list vdd {} [lmap name $switches {string cat $name _p}]]]] \
+    [list nswitches 0 \
+        {refresh_ctrl_p 0.9 refresh_ctrl_n 0.9 refresh_out_p 1.5 refresh_out_n 1.5 vcm 2.1 outp 2.7 outn 2.7
+         cmfb 3.3 vcmref 3.9 phi1 -1.1 phi2 -1.7 preset bottom vss -2.9} \
+        [list [list vss {} [concat [lmap name $switches_p {string cat $name _n}] s_preset_outp s_preset_cmfb \
+            s_preset_outn [lmap name $switches_n {string cat $name _n}]]]]] \
 ]
 
-# every unit of every device and each capacitor stands in exactly one row slot
-set placed {}
-foreach entry [concat {*}$rows] {dict incr placed $entry}
-dict for {name count} $units {
-    if {![dict exists $placed $name] || [dict get $placed $name] != $count} {
-        error "$name has $count layout units but [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}] row slots"
+# metal3 columns: net, x and the rows or capacitors that it joins
+set columns [list \
+    {tail 0 tail input} \
+    {fold_p -7.2 input ncascodes sinks sinks_cm}  {fold_n 7.2 input ncascodes sinks sinks_cm} \
+    {outp -3.2 pcascodes ncascodes pswitches nswitches}  {outn 3.2 pcascodes ncascodes pswitches nswitches} \
+    {top_p 26.4 sources pcascodes ncascodes}  {top_n 29.5 sources pcascodes ncascodes} \
+    {p_aux_fold_p 28.6 tail pcascodes ncascodes}  {p_aux_fold_n 31.1 tail pcascodes ncascodes} \
+    {gate_p_p 21.96 input pcascodes ncascodes c_comp_p_p}  {gate_p_n 27.5 input pcascodes ncascodes} \
+    {gate_p_n 32.3 pcascodes c_comp_p_n} \
+    {p_aux_cm 18.8 input ncascodes}  {p_aux_cm_dump 23.2 input ncascodes}  {vbpc 24.6 input pcascodes} \
+    {p_aux_cm_tail 33.5 tail input}  {cmref_top 42.0 sources pcascodes} \
+    {vcmref 49.0 tail pcascodes sinks pswitches nswitches} \
+    {n_aux_tail -27.2 tail input}  {n_aux_fold_p -36.0 input ncascodes}  {n_aux_fold_n -20.9 input ncascodes} \
+    {gate_n_p -35.0 pcascodes ncascodes c_feed_n_p}  {gate_n_n -26.9 pcascodes ncascodes c_feed_n_n} \
+    {n_aux_cm -31.1 pcascodes ncascodes c_feed_n_p}  {n_aux_cm -23.0 ncascodes c_feed_n_n} \
+    {n_aux_cm_dump -32.3 pcascodes ncascodes} \
+    {vbnl -52.5 tail ncascodes sinks sinks_cm}  {vbpl -45.0 sources ncascodes} \
+    {cmfb 0 sinks_cm pswitches nswitches} \
+    {refresh_ctrl_p -4.8 pswitches nswitches}  {refresh_ctrl_n 4.8 pswitches nswitches} \
+    {refresh_out_p -0.9 pswitches nswitches}  {refresh_out_n 0.9 pswitches nswitches} \
+    {vcm -4.0 pswitches nswitches} \
+    {vdd 58.5 sources tail pcascodes pswitches} \
+    {vss -57.7 ncascodes sinks sinks_cm nswitches}  {vss 57.7 ncascodes sinks sinks_cm nswitches} \
+]
+
+# capacitors below the switches: name, centre, mirrored, and the row whose tracks each plate
+# joins (the top plate first); a plate on a listed column needs no row
+set capacitors {
+    c_load_p -44.0 0 nswitches nswitches  c_feed_n_p -31.83 1 {} {}  c_feed_n_n -23.73 1 {} {}
+    c_sense_p -13.88 0 nswitches nswitches  c_refresh_p -4.07 0 {} {}
+    c_refresh_n 4.07 1 {} {}  c_sense_n 13.88 1 nswitches nswitches  c_comp_p_p 22.69 0 {} pswitches
+    c_comp_p_n 33.03 0 {} pswitches  c_load_n 44.0 1 nswitches nswitches
+}
+
+# plate positions: the top plate's centre and the bottom plate's strip, whose columns are added
+proc plates {name xc mirrored} {
+    lassign [dict get $::schematic $name] model nets values
+    set half_width [expr {([dict get $values w] + 1.86) / 2.0}]
+    set sign [expr {$mirrored ? -1 : 1}]
+    return [list [expr {$xc - $sign * 0.73}] [expr {$xc + $sign * ($half_width - 0.26)}]]
+}
+foreach {name xc mirrored top_row bottom_row} $capacitors {
+    lassign [dict get $schematic $name] model nets
+    foreach net $nets x [plates $name $xc $mirrored] row [list $top_row $bottom_row] {
+        if {$row ne ""} {lappend columns [list $net $x $row $name]}
     }
 }
-foreach {name width length top bottom} $capacitors {
-    if {![dict exists $placed $name] || [dict get $placed $name] != 1} {error "$name has no single row slot"}
-}
-if {[dict size $placed] != [dict size $units] + [llength $capacitors] / 5} {
-    error "a row slot names a device that is neither in the schematic nor a dummy"
-}
 
-# the two sides of each differential net, in the order of how much their load matters; both
-# sides see the same neighbours, and a common-mode net never sits beside only one of them
-set pairs {
-    {p_aux_fold_p p_aux_fold_n} {top_p top_n} {gate_p_p gate_p_n} {gate_n_p gate_n_n} {fold_p fold_n}
-    {outp outn} {n_aux_fold_p n_aux_fold_n} {refresh_out_p refresh_out_n} {refresh_ctrl_p refresh_ctrl_n}
-    {inp inn} {n_aux_top_p n_aux_top_n} {p_aux_bottom_p p_aux_bottom_n}
-}
-set rails {vdd vss vbp vbpl vbn vbnl vbnc vbpc vcm}
-
-proc twin {net} {
-    foreach pair $::pairs {
-        lassign $pair p n
-        if {$net eq $p} {return $n}
-        if {$net eq $n} {return $p}
-    }
-    return {}
-}
-
-proc side {net} {
-    foreach pair $::pairs {
-        set index [lsearch $pair $net]
-        if {$index >= 0} {return $index}
-    }
-    return -1
-}
-
-# tracks of a channel: one side, a rail or an empty track, the other nets, a rail or an empty
-# track, then the other side in mirror order
-proc channel_order {nets} {
-    set first {}
-    set second {}
-    set quiet {}
-    set middle {}
-    foreach net [lsort $nets] {
-        switch [side $net] {
-            0 {lappend first $net}
-            1 {if {[lsearch $nets [twin $net]] < 0} {lappend second $net}}
-            default {
-                if {[lsearch $::rails $net] >= 0} {lappend quiet $net} else {lappend middle $net}
-            }
-        }
-    }
-    foreach net $first {
-        if {[lsearch $nets [twin $net]] >= 0} {lappend second [twin $net]}
-    }
-    set order $first
-    if {[llength $first]} {
-        lappend order [expr {[llength $quiet] ? [lindex $quiet 0] : "-"}]
-        set quiet [lrange $quiet 1 end]
-    }
-    set tail {}
-    if {[llength $second]} {
-        set tail [expr {[llength $quiet] ? [lindex $quiet end] : "-"}]
-        set quiet [lrange $quiet 0 end-1]
-    }
-    return [concat $order $quiet $middle $tail [lreverse $second]]
-}
-
-set labelled {
-    inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n preset vdd vss
-    cmfb gate_n_p gate_n_n gate_p_p gate_p_n n_aux_cm p_aux_cm fold_p fold_n top_p top_n
-}
-set ports {inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n preset vdd vss}
-
-# drawing grid and routing pitches, um
-set gap 1.4
-set track_pitch 0.8
-set spine_pitch 1.0
-set column_offsets {S -1.2 G -0.4 B 0.4 D 1.2}
-
-# track requests: net -> list of {channel x}
-array set taps {}
-proc tap {net channel x} {
-    global taps
-    lappend taps($net) [list $channel $x]
-}
-
-# one M3 drop from a via2 at (x, top) to the channel of this row; the channel draws its end
-proc drop {net channel x top {via 1}} {
-    global drops
-    if {$via} {via2 $x $top}
-    lappend drops [list $net $channel $x $top]
-    tap $net $channel $x
-}
+# spacing between ring centre lines below each row, from a row's content to its ring, between
+# units of a group and between the rings of two groups
+set ring_gaps {sources 1.9 tail 2.2 input 2.2 pcascodes 1.8 ncascodes 1.2 sinks 1.2 sinks_cm 1.8 pswitches 1.8
+    nswitches 0}
+set margin 0.5
+set unit_gap 0.4
+set group_gap 3.4
 
 load ota1 -silent
 box 0 0 0 0
 
-array set cells {}
-array set used {}
-set unit_count {}
-set drops {}
-foreach {name model width length fingers units drain gate source body} $devices {
-    set unit_fingers [expr {$fingers / $units}]
-    set finger_width [expr {double($width) / $fingers}]
-    set cells($name) [make_cell $model w $finger_width l $length nf $unit_fingers guard 1 botc 0 viagb 100]
-    set info($name) [list $model $finger_width $length $unit_fingers $drain $gate $source $body]
-    dict set unit_count $name $units
-    set used($name) 0
-}
-foreach {name width length top bottom} $capacitors {
-    set cells($name) [make_cell cap_mim_m3_1 w $width l $length]
-    set info($name) [list cap $width $length $top $bottom]
-    set used($name) 0
+array set connections {}
+proc connect {net x y} {
+    global connections
+    lappend connections($net,[ongrid $x]) $y
 }
 
-# unit geometry relative to the generator's origin, with the bottom gate contacts left out
-proc unit_shape {name} {
-    global info
-    lassign $info($name) model w l nf
-    set pitch [expr {$l + 0.29}]
-    if {[string match n* $model]} {
-        set center -0.155
-        set to_gate 0.275
-    } else {
-        set center -0.18
-        set to_gate 0.32
+# one unit of a row: model, finger width and length, fingers, gate side, stripe nets, gate net
+proc unit_of {name dummy} {
+    global schematic units bottom_gates
+    if {$name eq "d"} {
+        lassign $dummy model width length fingers
+        return [list $model $width $length $fingers top {} {}]
     }
-    set half_width [expr {$nf * $pitch / 2.0 + 0.835}]
-    set bottom [expr {$center - $w / 2.0 - 0.74}]
-    set top [expr {$center + $w / 2.0 + $to_gate + 0.775}]
-    return [list $pitch $center $to_gate $half_width $bottom $top]
+    lassign [dict get $schematic $name] model nets values
+    lassign $nets drain gate source
+    set count [expr {[dict exists $units $name] ? [dict get $units $name] : 1}]
+    set fingers [expr {[dict get $values nf] / $count}]
+    set width [expr {double([dict get $values w]) / [dict get $values nf]}]
+    set side [expr {[lsearch $bottom_gates $name] >= 0 ? "bottom" : "top"}]
+    return [list $model $width [dict get $values l] $fingers $side [list $source $drain] $gate]
 }
 
-# slots of each row, which is aligned to the right so that the sensitive devices at its right
-# end sit next to the spines
-proc row_slots {row} {
-    global info gap
-    set slots {}
+proc pitch_of {length} {
+    return [expr {$length + 0.29}]
+}
+
+proc row_columns {net row_name} {
+    set xs {}
+    foreach column $::columns {
+        if {[lindex $column 0] eq $net && [lsearch [lrange $column 2 end] $row_name] >= 0} {
+            lappend xs [lindex $column 1]
+        }
+    }
+    return $xs
+}
+
+proc body_offset {tracks body} {
+    foreach offset [dict get $tracks $body] {
+        if {[string is double $offset]} {return $offset}
+    }
+    error "no track for the body $body"
+}
+
+proc draw_row {row top} {
+    global margin unit_gap group_gap columns
+    lassign $row row_name centre tracks groups
+
+    # unit sizes, the row's height and each unit's left edge
+    set above 0.0
+    set below 0.0
+    set widest 0.0
     set x 0.0
-    set height 0.0
-    foreach name $row {
-        if {[lindex $info($name) 0] eq "cap"} {
-            lassign $info($name) kind w l
-            set slot [expr {$w + 1.86}]
-            set unit_height [expr {$l + 0.4 + 3.8}]
-        } else {
-            lassign [unit_shape $name] pitch center to_gate half_width bottom top
-            set slot [expr {max(2 * $half_width, 3.4)}]
-            set unit_height [expr {$top - $bottom + 0.8}]
-        }
-        lappend slots [list $name [expr {$x + $slot / 2.0}] $slot]
-        set x [expr {$x + $slot + $gap}]
-        set height [expr {max($height, $unit_height)}]
-    }
-    return [list $slots [expr {$x - $gap}] $height]
-}
-
-set right 0.0
-foreach row $rows {
-    set right [expr {max($right, [lindex [row_slots $row] 1])}]
-}
-
-# place the rows
-set y 0.0
-set channel 0
-foreach row $rows {
-    set row_top $y
-    lassign [row_slots $row] slots width height
-    set shift [expr {$right - $width}]
-    set row_bottom [expr {$row_top - $height}]
-
-    foreach slot $slots {
-        lassign $slot name xc width
-        set xc [expr {$xc + $shift}]
-        set index $used($name)
-        incr used($name)
-        if {[lindex $info($name) 0] eq "cap"} {
-            lassign $info($name) kind w l top_net bottom_net
-            set yc [ongrid [expr {$row_bottom + 2.6 + ($l + 0.4) / 2.0}]]
-            set xc [ongrid $xc]
-            box ${xc}um ${yc}um ${xc}um ${yc}um
-            getcell $cells($name) child 0 0 parent ${xc}um ${yc}um
-            identify ${name}
-            lassign [box values] llx lly urx ury
-            set left [expr {$llx * 0.005}]
-            set base [expr {$lly * 0.005}]
-            set right_edge [expr {$urx * 0.005}]
-            # the top plate leaves on a metal4 tab, and its via3 keeps 1.34 um from the capm edge
-            rect m4 [expr {$left + 0.5}] [expr {$base - 1.85}] [expr {$left + 1.0}] [expr {$base + 1.0}]
-            via3 [expr {$left + 0.75}] [expr {$base - 1.6}]
-            drop $top_net $channel [expr {$left + 0.75}] [expr {$base - 1.6}] 0
-            set x_bottom [expr {$right_edge - 1.0}]
-            rect m3 [expr {$x_bottom - 0.19}] [expr {$base - 0.4}] [expr {$x_bottom + 0.19}] [expr {$base + 0.3}]
-            drop $bottom_net $channel $x_bottom [expr {$base - 0.4}] 0
-            continue
-        }
-        lassign $info($name) model w l nf drain gate source body
-        lassign [unit_shape $name] pitch center to_gate half_width bottom top
-        set xc [ongrid $xc]
-        set y0 [ongrid [expr {$row_bottom + 0.4 - $bottom}]]
-        box ${xc}um ${y0}um ${xc}um ${y0}um
-        getcell $cells($name) child 0 0 parent ${xc}um ${y0}um
-        identify ${name}_$index
-
-        set yc [expr {$y0 + $center}]
-        set left [expr {$xc - $width / 2.0 + 0.1}]
-        set right_edge [expr {$xc + $width / 2.0 - 0.1}]
-        array set column {}
-        foreach {terminal offset} $::column_offsets {
-            set column($terminal) [expr {$xc + $offset}]
-        }
-
-        # source and drain stripes
-        if {$nf == 1 && $w < 1.0} {
-            set xs [expr {$xc - $pitch / 2.0}]
-            set xd [expr {$xc + $pitch / 2.0}]
-            via1_tall $xs $yc
-            via1_tall $xd $yc
-            rect m2 $left [expr {$yc - 0.19}] [expr {$xs + 0.13}] [expr {$yc + 0.19}]
-            rect m2 [expr {$xd - 0.13}] [expr {$yc - 0.19}] $right_edge [expr {$yc + 0.19}]
-            drop $source $channel $column(S) $yc
-            drop $drain $channel $column(D) $yc
-        } else {
-            set offset [expr {max($w / 4.0, 0.27)}]
-            set ys [expr {$yc - $offset}]
-            set yd [expr {$yc + $offset}]
-            for {set i 0} {$i <= $nf} {incr i} {
-                set xi [expr {$xc + ($i - $nf / 2.0) * $pitch}]
-                via1_tall $xi [expr {$i % 2 ? $yd : $ys}]
+    set placed {}
+    set spans {}
+    foreach group $groups {
+        lassign $group body dummy names
+        set first_x ""
+        set count [llength [lsearch -all -inline -not -glob $names -*]]
+        set index 0
+        foreach name $names {
+            if {[string match -* $name]} {
+                set x [expr {$x + ($name eq "-" ? 1.0 : -$name)}]
+                continue
             }
-            rect m2 $left [expr {$ys - 0.19}] $right_edge [expr {$ys + 0.19}]
-            rect m2 $left [expr {$yd - 0.19}] $right_edge [expr {$yd + 0.19}]
-            drop $source $channel $column(S) $ys
-            drop $drain $channel $column(D) $yd
+            set info [unit_of $name $dummy]
+            lassign $info model width length fingers side
+            set span [expr {$fingers * [pitch_of $length] + 0.29}]
+            if {$first_x eq ""} {set first_x $x}
+            set last_x [expr {$x + $span}]
+            set reach [expr {$width / 2.0 + ([string match p* $model] ? 0.32 : 0.275) + 0.2}]
+            set plain [expr {$width / 2.0 + 0.15}]
+            if {$side eq "top"} {
+                set above [expr {max($above, $reach)}]
+                set below [expr {max($below, $plain)}]
+            } else {
+                set above [expr {max($above, $plain)}]
+                set below [expr {max($below, $reach)}]
+            }
+            if {$width > $widest} {
+                set widest $width
+                set top_bar [expr {$width / 2.0 + ([string match p* $model] ? 0.32 : 0.275)}]
+            }
+            set position [expr {$index == 0 ? "first" : ($index == $count - 1 ? "last" : "inner")}]
+            incr index
+            lappend placed [list $name $info [expr {$x + $span / 2.0}] [llength $spans] $position $body]
+            set x [expr {$x + $span + $unit_gap}]
         }
-
-        # gates joined on metal1 above the fingers
-        set yg [expr {$yc + $w / 2.0 + $to_gate}]
-        set first [expr {$xc + (0.5 - $nf / 2.0) * $pitch}]
-        set last [expr {$xc + ($nf / 2.0 - 0.5) * $pitch}]
-        rect m1 [expr {min($first, $column(G)) - 0.1}] [expr {$yg - 0.115}] \
-            [expr {max($last, $column(G)) + 0.1}] [expr {$yg + 0.115}]
-        via1_wide $column(G) [expr {$yg + 0.2}]
-        drop $gate $channel $column(G) [expr {$yg + 0.2}]
-
-        # body through the bottom side of the guard ring
-        set yb [expr {$yc - $w / 2.0 - 0.475}]
-        via1_wide $column(B) $yb
-        drop $body $channel $column(B) $yb
+        lappend spans [list $first_x $last_x]
+        set x [expr {$x - $unit_gap + $group_gap}]
     }
-
-    # channel below the row, one track for each net
-    set nets {}
-    foreach item $drops {
-        lassign $item net ch
-        if {$ch == $channel && [lsearch $nets $net] < 0} {
-            lappend nets $net
+    foreach {net offsets} $tracks {
+        foreach offset $offsets {
+            if {$offset eq "top"} {set offset $top_bar}
+            if {$offset eq "bottom"} {set offset -$top_bar}
+            set above [expr {max($above, $offset + 0.19)}]
+            set below [expr {max($below, 0.19 - $offset)}]
         }
     }
-    set nets [channel_order $nets]
+    set yc [ongrid [expr {$top - $margin - $above}]]
+    lassign [lindex $spans $centre] a b
+    set shift [expr {-($a + $b) / 2.0}]
+
+    # neighbours in a group with one gate net on one bar share the bar, and the unit of each run
+    # nearest the net's column takes the via
+    set runs {}
+    set previous ""
     set index 0
-    foreach net $nets {
-        set track($channel,$net) [expr {$row_bottom - $track_pitch * ($index + 1)}]
+    foreach item $placed {
+        lassign $item name info xc group_index
+        lassign $info model width length fingers side stripe_nets gate
+        set key [list $group_index $gate $side $width [string index $model 0]]
+        set join($index) [expr {$name ne "d" && $key eq $previous}]
+        if {$join($index)} {
+            lset runs end [concat [lindex $runs end] $index]
+        } else {
+            lappend runs $index
+        }
+        set previous [expr {$name eq "d" ? "" : $key}]
         incr index
     }
-    foreach item $drops {
-        lassign $item net ch x top
-        if {$ch != $channel} continue
-        set yt $track($channel,$net)
-        rect m3 [expr {$x - 0.19}] [expr {$yt - 0.165}] [expr {$x + 0.19}] [expr {$top + 0.165}]
-        via2 $x $yt
-    }
-    set y [expr {$row_bottom - $track_pitch * ([llength $nets] + 1)}]
-    incr channel
-}
-
-# nets in more than one channel climb on metal4 spines to the right of the rows, the pairs first,
-# each side between two rails or beside an empty place
-set climbing {}
-foreach net [lsort [array names taps]] {
-    set channels {}
-    foreach item $taps($net) {
-        set ch [lindex $item 0]
-        if {[lsearch $channels $ch] < 0} {lappend channels $ch}
-    }
-    set channels_of($net) $channels
-    if {[llength $channels] > 1} {lappend climbing $net}
-}
-set free [lmap net $rails {expr {[lsearch $climbing $net] >= 0 ? $net : [continue]}}]
-set order {}
-foreach pair $pairs {
-    if {[lsearch $climbing [lindex $pair 0]] < 0} continue
-    foreach net $pair {
-        lappend order [expr {[llength $free] ? [lindex $free 0] : "-"}] $net
-        set free [lrange $free 1 end]
-    }
-}
-lappend order [expr {[llength $free] ? [lindex $free 0] : "-"}]
-foreach net $climbing {
-    if {[lsearch $order $net] < 0} {lappend order $net}
-}
-set spine_x [expr {$right + $gap}]
-set index 0
-foreach net $order {
-    if {$net ne "-"} {set spine($net) [expr {$spine_x + $spine_pitch * $index}]}
-    incr index
-}
-
-foreach net [lsort [array names taps]] {
-    set channels $channels_of($net)
-    if {![info exists spine($net)]} {set spine($net) {}}
-    set low {}
-    set high {}
-    foreach ch $channels {
-        set xmin 1e9
-        set xmax -1e9
-        foreach item $taps($net) {
-            lassign $item c x
-            if {$c == $ch} {
-                set xmin [expr {min($xmin, $x)}]
-                set xmax [expr {max($xmax, $x)}]
+    foreach run $runs {
+        set gate [lindex $placed [lindex $run 0] 1 6]
+        set target [lindex [concat [row_columns $gate $row_name] [lindex $placed [lindex $run 0] 2]] 0]
+        set best ""
+        foreach index $run {
+            set distance [expr {abs([lindex $placed $index 2] + $shift - $target)}]
+            if {$best eq "" || $distance < $best - 0.001} {
+                set best $distance
+                set chosen $index
             }
         }
-        set yt $track($ch,$net)
-        if {$spine($net) ne {}} {
-            set xmax $spine($net)
-            via2 $spine($net) $yt
-            via3 $spine($net) $yt
-            at $spine($net) $yt 0.5 0.5
-            paint m3
-            if {$low eq {} || $yt < $low} {set low $yt}
-            if {$high eq {} || $yt > $high} {set high $yt}
+        foreach index $run {set via($index) [expr {$index == $chosen}]}
+    }
+
+    # place the units
+    set vias {}
+    set index -1
+    foreach item $placed {
+        incr index
+        lassign $item name info xc group_index position body
+        lassign $info model width length fingers side stripe_nets gate
+        set xc [ongrid [expr {$xc + $shift}]]
+        set pitch [pitch_of $length]
+        set ring_left [expr {[lindex $spans $group_index 0] + $shift - $margin}]
+        set ring_right [expr {[lindex $spans $group_index 1] + $shift + $margin}]
+
+        set pmos [string match p* $model]
+        set shift_y [expr {$pmos ? 0.18 : 0.155}]
+        set to_gate [expr {$pmos ? 0.32 : 0.275}]
+        set top_contact [expr {$side eq "top"}]
+        set cell [make_cell $model w $width l $length nf $fingers guard 0 topc $top_contact botc [expr {!$top_contact}]]
+        set y0 [expr {$top_contact ? $yc + $shift_y : $yc - $shift_y}]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent ${xc}um [ongrid $y0]um
+
+        set half [expr {$width / 2.0}]
+        set bar [expr {$top_contact ? $yc + $half + $to_gate : $yc - $half - $to_gate}]
+        set first [expr {$xc - $fingers * $pitch / 2.0}]
+        set last [expr {$xc + $fingers * $pitch / 2.0}]
+
+        # dummies are shorted on metal1 and tied to the ring beside them, or inside a group to
+        # the body's track
+        if {$name eq "d"} {
+            rect m1 [expr {$first - 0.115}] [expr {$yc - $half}] [expr {$last + 0.115}] [expr {$bar + 0.115}]
+            if {$position eq "first"} {
+                rect m1 $ring_left [expr {$yc - $half}] $first [expr {$bar + 0.115}]
+            } elseif {$position eq "last"} {
+                rect m1 $last [expr {$yc - $half}] $ring_right [expr {$bar + 0.115}]
+            } else {
+                set offset [body_offset $tracks $body]
+                rect m1 [expr {$xc - 0.115}] [expr {min($yc, $yc + $offset)}] [expr {$xc + 0.115}] [expr {max($yc, $yc + $offset)}]
+                via1_tall $xc [expr {$yc + $offset}]
+                lappend vias $body $offset $xc
+            }
+            continue
         }
-        rect m2 [expr {$xmin - 0.7}] [expr {$yt - 0.19}] [expr {$xmax + 0.14}] [expr {$yt + 0.19}]
-        if {![info exists label_at($net)]} {
-            set label_at($net) [list [expr {$xmin - 0.6}] $yt]
+
+        # gate contacts of all fingers joined on metal1, and taken to the gate's track from
+        # a finger's centre, since an even unit has a stripe at its centre
+        set bar_left [expr {$join($index) ? $bar_end : $first + $pitch / 2.0 - 0.1}]
+        set bar_end [expr {$last - $pitch / 2.0 + 0.1}]
+        rect m1 $bar_left [expr {$bar - 0.115}] $bar_end [expr {$bar + 0.115}]
+        if {$via($index)} {
+            set gate_x [expr {$fingers % 2 ? $xc : $xc - $pitch / 2.0}]
+            set offset ""
+            set reach [expr {$half + $to_gate - 0.001}]
+            foreach candidate [dict get $tracks $gate] {
+                if {$candidate eq $side || ([string is double $candidate] &&
+                        ($top_contact ? $candidate >= $reach : $candidate <= -$reach))} {
+                    set offset $candidate
+                    break
+                }
+            }
+            if {$offset eq ""} {error "$name in $row_name has no track for its gate $gate"}
+            if {$offset eq "top"} {set offset $top_bar}
+            if {$offset eq "bottom"} {set offset -$top_bar}
+            set target [expr {$yc + $offset}]
+            if {abs($target - $bar) < 0.001} {
+                via1_wide $gate_x $bar
+            } else {
+                rect m1 [expr {$gate_x - 0.115}] [expr {min($bar, $target)}] [expr {$gate_x + 0.115}] [expr {max($bar, $target)}]
+                via1_tall $gate_x $target
+            }
+            lappend vias $gate $offset $gate_x
+        }
+
+        # source and drain stripes to their tracks; a mirrored unit swaps them when the count is odd
+        set mirrored [expr {$xc > 0 && $fingers % 2}]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set net [lindex $stripe_nets [expr {($i + $mirrored) % 2}]]
+            set xi [expr {$first + $i * $pitch}]
+            set reached 0
+            foreach offset [dict get $tracks $net] {
+                if {![string is double $offset]} continue
+                set target [expr {$yc + $offset}]
+                if {abs($offset) + 0.18 > $half} {
+                    if {($offset > 0) == $top_contact} continue
+                    rect m1 [expr {$xi - 0.115}] [expr {min($yc, $target)}] [expr {$xi + 0.115}] [expr {max($yc, $target)}]
+                }
+                via1_tall $xi $target
+                lappend vias $net $offset $xi
+                set reached 1
+            }
+            if {!$reached} {error "$name in $row_name cannot reach a $net track"}
         }
     }
-    if {$spine($net) ne {}} {
-        set x $spine($net)
-        rect m4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+
+    # rings, with their body's first track run onto both sides
+    set ring_top [expr {$yc + $above + $margin}]
+    set ring_bottom [expr {$yc - $below - $margin}]
+    foreach group $groups span $spans {
+        set body [lindex $group 0]
+        set ring_left [expr {[lindex $span 0] + $shift - $margin}]
+        set ring_right [expr {[lindex $span 1] + $shift + $margin}]
+        guard_ring [expr {$body eq "vss" ? "substrate" : "nwell"}] $ring_left $ring_bottom $ring_right $ring_top
+        set offset [body_offset $tracks $body]
+        foreach side [list $ring_left $ring_right] {
+            via1_wide $side [expr {$yc + $offset}]
+            lappend vias $body $offset $side
+        }
+    }
+
+    # metal2 tracks, reaching the columns of their nets
+    set drawn {}
+    foreach {net offsets} $tracks {
+        set column_x [row_columns $net $row_name]
+        foreach offset $offsets {
+            if {$offset eq "top"} {set offset $top_bar}
+            if {$offset eq "bottom"} {set offset -$top_bar}
+            set xs {}
+            foreach {via_net via_offset via_x} $vias {
+                if {$via_net eq $net && $via_offset == $offset} {lappend xs $via_x}
+            }
+            if {![llength $xs]} continue
+            set xs [concat $xs $column_x]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            foreach other $drawn {
+                lassign $other other_net other_offset a b
+                if {abs($other_offset - $offset) < 0.5 && $x1 < $b + 0.2 && $a < $x2 + 0.2} {
+                    error "tracks $net and $other_net meet in $row_name"
+                }
+            }
+            lappend drawn [list $net $offset $x1 $x2]
+            set y [expr {$yc + $offset}]
+            rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
+            foreach column $column_x {
+                via2 $column $y
+                connect $net $column $y
+            }
+            set ::track_at($net) [list $x1 $x2 $y]
+        }
+    }
+    return $ring_bottom
+}
+
+# rows
+set top 0.0
+foreach row $rows {
+    set top [expr {[draw_row $row $top] - [dict get $ring_gaps [lindex $row 0]]}]
+}
+
+# capacitors, each plate rising on metal4 to a via3 at the foot of its column
+set cap_top [expr {$top - 1.2}]
+# the via3 pads stand 1.6 um above the plates, since capm.11 keeps unrelated metal3 1.34 um from a capm
+set exit [expr {$cap_top + 1.6}]
+foreach {name xc mirrored top_row bottom_row} $capacitors {
+    lassign [dict get $schematic $name] model nets values
+    set l [dict get $values l]
+    set yc [ongrid [expr {$cap_top - ($l + 0.4) / 2.0}]]
+    box 0 0 0 0
+    getcell [make_cell cap_mim_m3_1 w [dict get $values w] l $l] child 0 0 parent [ongrid $xc]um ${yc}um
+    if {$mirrored} {sideways}
+    foreach net $nets x [plates $name $xc $mirrored] bottom [list [expr {$yc + $l / 2.0 - 0.6}] [expr {$yc}]] {
+        rect m4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$exit + 0.2}]
+        via3 $x $exit
+        connect $net $x $exit
     }
 }
 
-# labels on metal2 at the left end of each net's first track
+# columns span their connections; two columns that meet must be of one net
+set spans {}
+foreach key [lsort [array names connections]] {
+    lassign [split $key ,] net x
+    set low [tcl::mathfunc::min {*}$connections($key)]
+    set high [tcl::mathfunc::max {*}$connections($key)]
+    foreach item $spans {
+        lassign $item other other_x a b
+        if {$other ne $net && abs($other_x - $x) < 0.79 && $low < $b + 0.8 && $a < $high + 0.8} {
+            error "columns $net and $other meet"
+        }
+    }
+    lappend spans [list $net $x $low $high]
+    rect m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+}
+
+# ports at the foot of a column or the left end of a track, then the inner nets that benches probe
+proc label_at {net} {
+    global spans track_at
+    foreach item $spans {
+        lassign $item other x low
+        if {$other eq $net} {return [list metal3 $x [expr {$low + 0.1}]]}
+    }
+    lassign $track_at($net) x1 x2 y
+    return [list metal2 [expr {$x1 + 0.2}] $y]
+}
 set order 1
-foreach net $labelled {
-    lassign $label_at($net) x yt
-    box [ongrid $x]um [ongrid [expr {$yt - 0.1}]]um [ongrid [expr {$x + 0.2}]]um [ongrid [expr {$yt + 0.1}]]um
-    label $net center metal2
-    if {[lsearch $ports $net] >= 0} {
-        port make $order
-        incr order
-    }
+foreach net {inp inn outp outn vcm vbn vbnc vbp vbpc phi1 phi1_n phi2 phi2_n preset vdd vss} {
+    port_label $net {*}[label_at $net] $order
+    incr order
 }
-
-foreach name [array names used] {
-    lassign $info($name) model
-    set units [expr {$model eq "cap" ? 1 : [dict get $unit_count $name]}]
-    if {$used($name) != $units} {
-        error "$name is placed $used($name) times, and has $units units"
-    }
+foreach net {cmfb gate_n_p gate_n_n gate_p_p gate_p_n n_aux_cm p_aux_cm fold_p fold_n top_p top_n} {
+    lassign [label_at $net] layer x y
+    at $x $y 0.2 0.2
+    label $net center $layer
 }
 
 gds write build/layout/ota1.gds
