@@ -15,13 +15,14 @@ class MergeFingers(unittest.TestCase):
     def test_parallel_fingers_in_either_orientation_become_one_device(self):
         merged = [d for d in self.devices if d[1:5] == ["a", "g", "vss", "vss"] and "l=0.5" in d]
         self.assertEqual(len(merged), 1)
-        self.assertIn("m=2", merged[0])
+        self.assertIn("nf=2", merged[0])
+        self.assertIn("w=2", merged[0])
 
-    def test_junction_geometry_is_kept_per_terminal(self):
+    def test_junction_geometry_is_summed_per_terminal(self):
         merged = next(d for d in self.devices if d[1] == "a" and "l=0.5" in d)
         fields = dict(f.split("=") for f in merged[6:])
-        self.assertAlmostEqual(float(fields["ad"]), 0.29)
-        self.assertAlmostEqual(float(fields["as"]), 0.58)
+        self.assertAlmostEqual(float(fields["ad"]), 0.58)
+        self.assertAlmostEqual(float(fields["as"]), 1.16)
 
     def test_other_length_and_other_drain_stay_apart(self):
         self.assertEqual(len(self.devices), 3)
@@ -29,7 +30,6 @@ class MergeFingers(unittest.TestCase):
     def test_shorted_dummy_dropped_and_capacitor_kept(self):
         self.assertFalse(any(d[1:5] == ["vss"] * 4 for d in self.devices))
         self.assertIn("Cw0 a b 1e-15", self.lines)
-
 
     def test_resistor_takes_the_schematic_name(self):
         names = resistor_names("Rstrap ctrl_gate ctrl sky130_fd_pr__res_generic_m1 W=1 L=1 m=1\n")

@@ -1,6 +1,7 @@
 # Magic writes every finger as a device of its own, which doubles the whole-circuit run time.
-# Fingers that share model, size, gate, body and channel nets become one instance with m set
-# to their number and their mean junction geometry; dummies with one net on all four terminals
+# Fingers that share model, size, gate, body and channel nets become one device of that many
+# fingers, as the schematic writes it (total width and junction geometry, nf set), because the
+# kit's models take their narrow-width shift and mismatch from the total width; dummies with one net on all four terminals
 # are dropped, and capacitors are kept as written. Magic numbers its resistors, so a resistor whose
 # model and nets match one of the schematic's takes that one's name, which benches alter.
 
@@ -63,11 +64,11 @@ def merge(text, names=None):
             continue
         model, drain, gate, source, body, width, length = item
         fingers = groups[item]
-        mean = {k: sum(f.get(k, 0.0) for f in fingers) / len(fingers) for k in ("ad", "pd", "as", "ps")}
+        total = {k: sum(f.get(k, 0.0) for f in fingers) for k in ("ad", "pd", "as", "ps")}
         lines.append(
             f"X{count} {drain} {gate} {source} {body} {model} "
-            f"ad={mean['ad']:.6g} pd={mean['pd']:.6g} as={mean['as']:.6g} ps={mean['ps']:.6g} "
-            f"w={width:.6g} l={length:.6g} m={len(fingers)}"
+            f"ad={total['ad']:.6g} pd={total['pd']:.6g} as={total['as']:.6g} ps={total['ps']:.6g} "
+            f"w={width * len(fingers):.6g} l={length:.6g} nf={len(fingers)}"
         )
         count += 1
     return "\n".join(lines) + "\n"
