@@ -516,3 +516,50 @@ they now run in bands above and below the rows. vcmi coupled 10.6 fF into
 iref and 5.3 fF into vbpc through neighbouring tracks; a vss shield track
 beside vcmi in each channel and vcmi between vdd and vss on the spine bring
 those to 1.2 and 0.5 fF.
+
+Extracted fingers merged as multiples
+-------------------------------------
+
+tools/merge_fingers.py first wrote the fingers that Magic extracts as one
+instance of the finger's width with m set to their number. The kit's
+models take their narrow-width threshold shift, (0.017*7/w+0.983) for
+nfet_01v8_lvt, and their mismatch, divided by sqrt(l*w*mult), from the
+instance's own width, so a merged device behaved as a narrow one and drew
+one finger's mismatch. On the drawn bias cell vbnc sat 4.8 mV lower than on
+the schematic and the range margin at ff_cold fell from 5.1 to 2.1 mV, and
+one of the 30 mismatch samples of the drawn comparator (tt, sample 21) left
+the bisection's bracket of about 12 mV. Fingers now merge into one device
+with their total width and junction geometry and nf set to their number, as
+the schematic writes it; the bias cell's margin at ff_cold is 5.13 mV again,
+and OTA1's gain, crossover and phase margin at tt moved by less than 0.2%.
+
+OTA1 compact layout
+-------------------
+
+The rows of the compact OTA1 met six faults. Two vdd wells whose rings were
+1.2 um apart left 0.67 um of well gap (nwell.2a, which ignores nets); the
+ring gap is 1.9 um. The capacitors' bottom plates stood 0.7 to 0.9 um apart
+and their via3 pads 0.8 um above the plates (capm.2b, capm.2b_a, capm.11);
+they are 1.2 um apart and the pads 1.6 um up. The metal1 tie of an edge
+dummy to its ring stopped 0.07 um short of the body via's pad (m1.2) and
+now reaches the gate-bar height. A row's height ignored its top and bottom
+gate tracks, which brought one via pad within 0.135 um of the ring (m1.2);
+the gate tracks now count. Columns were keyed by their x in floating point,
+so a capacitor's via3 and a switch track's via2 made two columns at one x
+and LVS found refresh_out_p/n open; the keys are snapped to the grid. Both
+sink rows first put the p units at the outer ends, which left fold_p at
+66 fF against fold_n at 61 fF; the second sink row starts with an n unit
+(63.1 against 63.5 fF).
+
+Comparator layout: mirror images and equal twins
+------------------------------------------------
+
+On the first extracted comparator the offset was 3.13 mV against 0.05 mV on
+the schematic: twin nets had tracks of different lengths and neighbours,
+and the units right of the centre were not mirrored. Mirrored source and
+drain stripes, shared tracks split at the centre, vss shields and twin
+tracks of equal length brought it to 1.18 mV. With the cross-coupled NMOS
+drawn ABBA the offset rose to 5.71 mV, because the middle units' on drains
+ran deeper beside xn than the outer op drains beside xp (2.84 against
+1.49 fF). The latch halves are now mirror images, with the crossing on two
+equal tracks and a symmetric clk track, which gave -0.67 mV at tt.
