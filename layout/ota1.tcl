@@ -21,20 +21,20 @@ set switches_p {s_refresh_ctrl_p_phi2 s_refresh_out_p_phi2 s_refresh_out_p_phi1 
 set switches_n [string map {_p_ _n_} [lreverse $switches_p]]
 set switches [concat $switches_p $switches_n]
 
-# rows from top to bottom: name, centred group, tracks (net and offsets from the diffusion centre,
-# top and bottom meaning the gate contacts), groups (body, dummy as model w l nf, units);
-# d is a dummy and -N a space of N um
+# rows from top to bottom: name, centred group or device, tracks (net and offsets from the
+# diffusion centre, top and bottom meaning the gate contacts and ring the guard ring on the far
+# side), groups (body, dummy as model w l nf, units); d is a dummy and -N a space of N um
 set rows [list \
     [list sources 0 \
-        {vdd {2.8 -2.8} top_p 1.0 top_n -1.0 vbpl {top 0} cmref_top 0} \
+        {vdd ring top_p 1.0 top_n -1.0 vbpl {top 0} cmref_top 0} \
         [list [list vdd {pfet_01v8 8 2 1} \
             {d m_long_p_diode m_top_p m_top_n m_top_n m_top_p m_top_p m_top_n m_top_n m_top_p m_cmref_top d}]]] \
-    [list tail 0 \
+    [list tail m_tail \
         {vdd 1.4 tail 0 vbnl 0 n_aux_tail 0 p_aux_fold_p 0 p_aux_fold_n 0 p_aux_cm_tail 0 vcmref 0 vbp top} \
         [list [list vdd {pfet_01v8 4 1 1} \
-            {d m_long_n_src n_aux_tail -7.96 m_tail m_tail -4 p_aux_top_p p_aux_top_n p_aux_cm_tail m_cmref_tail d}]]] \
+            {d m_long_n_src n_aux_tail m_tail m_tail -4 p_aux_top_p p_aux_top_n p_aux_cm_tail m_cmref_tail d}]]] \
     [list input 1 \
-        {n_aux_tail 0 n_aux_fold_p 0.6 n_aux_fold_n -0.6 tail {0 2.2 -2.2} fold_p 1.32 fold_n -1.32 inp top inn bottom
+        {n_aux_tail 0 n_aux_fold_p 0.6 n_aux_fold_n -0.6 tail 0 fold_p 1.32 fold_n -1.32 inp top inn bottom
          p_aux_cm_tail -1.2 p_aux_cm_dump -1.8 p_aux_cm 0 gate_p_p 1.6 vbpc 2.2 gate_p_n 1.6} \
         [list [list n_aux_tail {pfet_01v8_lvt 2 0.35 1} {d n_aux_in_p n_aux_in_n d}] \
             [list tail {pfet_01v8_lvt 6 0.5 1} {d m_in_p m_in_n m_in_n m_in_p m_in_p m_in_n m_in_n m_in_p d}] \
@@ -58,11 +58,11 @@ set rows [list \
             [list vss {nfet_01v8_lvt 2 0.5 1} {p_aux_ncas_p p_aux_sink_p p_aux_cm_diode p_aux_sink_n p_aux_ncas_n
              p_aux_cm_dump_diode p_aux_tail d p_aux_in_p p_aux_in_n d}]]] \
     [list sinks 0 \
-        {vss {1.8 -1.8} fold_p 0.6 fold_n -0.6 vcmref {0 top} vbnl top} \
+        {vss ring fold_p 0.6 fold_n -0.6 vcmref {0 top} vbnl top} \
         [list [list vss {nfet_01v8 5 5 1} \
             {d m_sink_p m_sink_n m_sink_n m_sink_p m_sink_p m_sink_n m_sink_n m_sink_p m_cmref_sink m_cmref_diode d}]]] \
     [list sinks_cm 0 \
-        {vss {1.8 -1.8} fold_p 0.6 fold_n -0.6 vbnl {0 top} cmfb top} \
+        {vss ring fold_p 0.6 fold_n -0.6 vbnl {0 top} cmfb top} \
         [list [list vss {nfet_01v8 5 5 1} \
             {m_long_n_diode d m_sink_cm_n m_sink_cm_p m_sink_cm_p m_sink_cm_n m_sink_cm_n m_sink_cm_p m_sink_cm_p
              m_sink_cm_n d}]]] \
@@ -98,17 +98,18 @@ set columns [list \
     {refresh_ctrl_p -4.8 pswitches nswitches}  {refresh_ctrl_n 4.8 pswitches nswitches} \
     {refresh_out_p -0.9 pswitches nswitches}  {refresh_out_n 0.9 pswitches nswitches} \
     {vcm -4.0 pswitches nswitches} \
-    {vdd 58.5 sources tail pcascodes pswitches} \
+    {vdd 35.2 tail pcascodes}  {vdd 24.86 pswitches c_comp_p_p} \
     {vss -57.7 ncascodes sinks sinks_cm nswitches}  {vss 57.7 ncascodes sinks sinks_cm nswitches} \
 ]
 
-# capacitors below the switches: name, centre, mirrored, and the row whose tracks each plate
-# joins (the top plate first); a plate on a listed column needs no row
+# capacitors: name, centre, mirrored, the row that it sits below, and the rows whose tracks its
+# plates join (the top plate first); a plate on a listed column needs no row
 set capacitors {
-    c_load_p -44.0 0 nswitches nswitches  c_feed_n_p -31.83 1 {} {}  c_feed_n_n -23.73 1 {} {}
-    c_sense_p -13.88 0 nswitches nswitches  c_refresh_p -4.07 0 {} {}
-    c_refresh_n 4.07 1 {} {}  c_sense_n 13.88 1 nswitches nswitches  c_comp_p_p 22.69 0 {} pswitches
-    c_comp_p_n 33.03 0 {} pswitches  c_load_n 44.0 1 nswitches nswitches
+    c_feed_n_p -31.83 1 ncascodes {} {}  c_feed_n_n -23.73 1 ncascodes {} {}
+    c_comp_p_p 22.69 0 ncascodes {} pcascodes  c_comp_p_n 33.03 0 ncascodes {} pcascodes
+    c_load_p -26.23 0 nswitches nswitches nswitches  c_sense_p -13.88 0 nswitches nswitches nswitches
+    c_refresh_p -4.07 0 nswitches {} {}  c_refresh_n 4.07 1 nswitches {} {}
+    c_sense_n 13.88 1 nswitches nswitches nswitches  c_load_n 26.23 1 nswitches nswitches nswitches
 }
 
 # plate positions: the top plate's centre and the bottom plate's strip, whose columns are added
@@ -118,7 +119,7 @@ proc plates {name xc mirrored} {
     set sign [expr {$mirrored ? -1 : 1}]
     return [list [expr {$xc - $sign * 0.73}] [expr {$xc + $sign * ($half_width - 0.26)}]]
 }
-foreach {name xc mirrored top_row bottom_row} $capacitors {
+foreach {name xc mirrored above top_row bottom_row} $capacitors {
     lassign [dict get $schematic $name] model nets
     foreach net $nets x [plates $name $xc $mirrored] row [list $top_row $bottom_row] {
         if {$row ne ""} {lappend columns [list $net $x $row $name]}
@@ -126,8 +127,9 @@ foreach {name xc mirrored top_row bottom_row} $capacitors {
 }
 
 # spacing between ring centre lines below each row, from a row's content to its ring, between
-# units of a group and between the rings of two groups
-set ring_gaps {sources 1.9 tail 2.2 input 2.2 pcascodes 1.8 ncascodes 1.2 sinks 1.2 sinks_cm 1.8 pswitches 1.8
+# units of a group and between the rings of two groups; a row with no gap below shares its
+# bottom ring line, and so its n-well, with the next row
+set ring_gaps {sources 0 tail 2.2 input 2.2 pcascodes 1.8 ncascodes 1.2 sinks 1.2 sinks_cm 1.8 pswitches 1.8
     nswitches 0}
 set margin 0.5
 set unit_gap 0.4
@@ -176,7 +178,7 @@ proc body_offset {tracks body} {
     foreach offset [dict get $tracks $body] {
         if {[string is double $offset]} {return $offset}
     }
-    error "no track for the body $body"
+    return ""
 }
 
 proc draw_row {row top} {
@@ -228,6 +230,7 @@ proc draw_row {row top} {
     }
     foreach {net offsets} $tracks {
         foreach offset $offsets {
+            if {$offset eq "ring"} continue
             if {$offset eq "top"} {set offset $top_bar}
             if {$offset eq "bottom"} {set offset -$top_bar}
             set above [expr {max($above, $offset + 0.19)}]
@@ -235,7 +238,21 @@ proc draw_row {row top} {
         }
     }
     set yc [ongrid [expr {$top - $margin - $above}]]
-    lassign [lindex $spans $centre] a b
+    set ring_top [expr {$yc + $above + $margin}]
+    set ring_bottom [expr {$yc - $below - $margin}]
+    if {[string is integer $centre]} {
+        lassign [lindex $spans $centre] a b
+    } else {
+        set edges {}
+        foreach item $placed {
+            lassign $item name info xc
+            if {$name ne $centre} continue
+            set half_span [expr {([lindex $info 3] * [pitch_of [lindex $info 2]] + 0.29) / 2.0}]
+            lappend edges [expr {$xc - $half_span}] [expr {$xc + $half_span}]
+        }
+        set a [tcl::mathfunc::min {*}$edges]
+        set b [tcl::mathfunc::max {*}$edges]
+    }
     set shift [expr {-($a + $b) / 2.0}]
 
     # neighbours in a group with one gate net on one bar share the bar, and the unit of each run
@@ -306,9 +323,13 @@ proc draw_row {row top} {
                 rect m1 $last [expr {$yc - $half}] $ring_right [expr {$bar + 0.115}]
             } else {
                 set offset [body_offset $tracks $body]
-                rect m1 [expr {$xc - 0.115}] [expr {min($yc, $yc + $offset)}] [expr {$xc + 0.115}] [expr {max($yc, $yc + $offset)}]
-                via1_tall $xc [expr {$yc + $offset}]
-                lappend vias $body $offset $xc
+                if {$offset eq ""} {
+                    rect m1 [expr {$xc - 0.115}] $ring_bottom [expr {$xc + 0.115}] $yc
+                } else {
+                    rect m1 [expr {$xc - 0.115}] [expr {min($yc, $yc + $offset)}] [expr {$xc + 0.115}] [expr {max($yc, $yc + $offset)}]
+                    via1_tall $xc [expr {$yc + $offset}]
+                    lappend vias $body $offset $xc
+                }
             }
             continue
         }
@@ -349,6 +370,12 @@ proc draw_row {row top} {
             set xi [expr {$first + $i * $pitch}]
             set reached 0
             foreach offset [dict get $tracks $net] {
+                if {$offset eq "ring"} {
+                    set edge [expr {$top_contact ? $ring_bottom : $ring_top}]
+                    rect m1 [expr {$xi - 0.115}] [expr {min($yc, $edge)}] [expr {$xi + 0.115}] [expr {max($yc, $edge)}]
+                    set reached 1
+                    continue
+                }
                 if {![string is double $offset]} continue
                 set target [expr {$yc + $offset}]
                 if {abs($offset) + 0.18 > $half} {
@@ -364,14 +391,24 @@ proc draw_row {row top} {
     }
 
     # rings, with their body's first track run onto both sides
-    set ring_top [expr {$yc + $above + $margin}]
-    set ring_bottom [expr {$yc - $below - $margin}]
     foreach group $groups span $spans {
         set body [lindex $group 0]
         set ring_left [expr {[lindex $span 0] + $shift - $margin}]
         set ring_right [expr {[lindex $span 1] + $shift + $margin}]
         guard_ring [expr {$body eq "vss" ? "substrate" : "nwell"}] $ring_left $ring_bottom $ring_right $ring_top
         set offset [body_offset $tracks $body]
+        if {$offset eq ""} {
+            # a ring with no body track reaches each of its body's columns by a metal2 stub
+            # from its nearer side
+            foreach column [row_columns $body $row_name] {
+                set side [expr {abs($column - $ring_left) < abs($column - $ring_right) ? $ring_left : $ring_right}]
+                via1_wide $side $yc
+                rect m2 [expr {min($side, $column) - 0.2}] [expr {$yc - 0.19}] [expr {max($side, $column) + 0.2}] [expr {$yc + 0.19}]
+                via2 $column $yc
+                connect $body $column $yc
+            }
+            continue
+        }
         foreach side [list $ring_left $ring_right] {
             via1_wide $side [expr {$yc + $offset}]
             lappend vias $body $offset $side
@@ -383,6 +420,7 @@ proc draw_row {row top} {
     foreach {net offsets} $tracks {
         set column_x [row_columns $net $row_name]
         foreach offset $offsets {
+            if {$offset eq "ring"} continue
             if {$offset eq "top"} {set offset $top_bar}
             if {$offset eq "bottom"} {set offset -$top_bar}
             set xs {}
@@ -412,28 +450,42 @@ proc draw_row {row top} {
     return $ring_bottom
 }
 
-# rows
-set top 0.0
-foreach row $rows {
-    set top [expr {[draw_row $row $top] - [dict get $ring_gaps [lindex $row 0]]}]
+# capacitors of one band, each plate rising on metal4 to a via3 at the foot of its column
+proc draw_capacitors {row_name cap_top} {
+    global capacitors schematic
+    # the via3 pads stand 1.6 um above the plates, since capm.11 keeps unrelated metal3 1.34 um from a capm
+    set exit [expr {$cap_top + 1.6}]
+    set bottom $cap_top
+    foreach {name xc mirrored above top_row bottom_row} $capacitors {
+        if {$above ne $row_name} continue
+        lassign [dict get $schematic $name] model nets values
+        set l [dict get $values l]
+        set yc [ongrid [expr {$cap_top - ($l + 0.4) / 2.0}]]
+        set bottom [expr {min($bottom, $cap_top - $l - 0.4)}]
+        box 0 0 0 0
+        # the top plate's via3 covers a tenth of the plate, since Magic counts metal4 over the
+        # whole plate as about 35 fF more between the plates, on top of the MIM's own
+        getcell [make_cell cap_mim_m3_1 w [dict get $values w] l $l ccov 10] child 0 0 parent [ongrid $xc]um ${yc}um
+        if {$mirrored} {sideways}
+        foreach net $nets x [plates $name $xc $mirrored] foot [list [expr {$yc + $l / 2.0 - 0.6}] $yc] {
+            rect m4 [expr {$x - 0.2}] $foot [expr {$x + 0.2}] [expr {$exit + 0.2}]
+            via3 $x $exit
+            connect $net $x $exit
+        }
+    }
+    return $bottom
 }
 
-# capacitors, each plate rising on metal4 to a via3 at the foot of its column
-set cap_top [expr {$top - 1.2}]
-# the via3 pads stand 1.6 um above the plates, since capm.11 keeps unrelated metal3 1.34 um from a capm
-set exit [expr {$cap_top + 1.6}]
-foreach {name xc mirrored top_row bottom_row} $capacitors {
-    lassign [dict get $schematic $name] model nets values
-    set l [dict get $values l]
-    set yc [ongrid [expr {$cap_top - ($l + 0.4) / 2.0}]]
-    box 0 0 0 0
-    getcell [make_cell cap_mim_m3_1 w [dict get $values w] l $l] child 0 0 parent [ongrid $xc]um ${yc}um
-    if {$mirrored} {sideways}
-    foreach net $nets x [plates $name $xc $mirrored] bottom [list [expr {$yc + $l / 2.0 - 0.6}] [expr {$yc}]] {
-        rect m4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$exit + 0.2}]
-        via3 $x $exit
-        connect $net $x $exit
+# rows, and the capacitors below some of them
+set bands [lsort -unique [lmap {name xc mirrored above top_row bottom_row} $capacitors {set above}]]
+set top 0.0
+foreach row $rows {
+    set row_name [lindex $row 0]
+    set top [draw_row $row $top]
+    if {$row_name in $bands} {
+        set top [draw_capacitors $row_name [expr {$top - 1.2}]]
     }
+    set top [expr {$top - [dict get $ring_gaps $row_name]}]
 }
 
 # columns span their connections; two columns that meet must be of one net
