@@ -20,11 +20,14 @@ for path in gds_files:
     target.copy_tree(source_top)
     box = target.dbbox()
     top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
-    size = min(4.0, box.width() / 2.5)
-    text = db.DText(os.path.splitext(os.path.basename(path))[0], db.DTrans(db.DVector(x, -1.5 * size)))
-    text.size = size
+    name = os.path.splitext(os.path.basename(path))[0]
+    text = db.DText(name, db.DTrans(db.DVector(x, -6.0)))
+    text.size = 4.0
     top.shapes(text_layer).insert(text)
-    x += box.width() + 10.0
+    # a narrow cell leaves room for its name
+    x += max(box.width(), 3.2 * len(name)) + 10.0
+# the last name stands past its cell, so the picture's bounds reach it
+top.shapes(text_layer).insert(db.DBox(x - 10.5, -6.0, x - 10.0, -5.5))
 merged = png + ".gds"
 combined.write(merged)
 
