@@ -33,6 +33,10 @@ set units {
     m_port_p3 4  m_port_n3 2
 }
 
+# units drawn the other way round, so that each input drain has its own source on one side and
+# the other drain on the other, as its twin has
+set turned {m_in_n}
+
 # dummies: model, finger width, length, and the net of all their terminals
 set dummies {
     d_logic_n  {nfet_01v8      0.5  0.15  vss}
@@ -143,7 +147,7 @@ proc pin {row net zone x start} {
 }
 
 proc draw_row {row kind slots bottom top ring_top} {
-    global unit_gap model_gap track_pitch ring_margin placed tracks_of track_y
+    global turned unit_gap model_gap track_pitch ring_margin placed tracks_of track_y
     set widths {}
     set x 0.0
     set centre {}
@@ -200,6 +204,7 @@ proc draw_row {row kind slots bottom top ring_top} {
         set last [expr {$xc + $nf * $pitch / 2.0}]
 
         # outer stripes are sources, and units right of the centre line are mirrored
+        if {[lsearch -exact $turned $name] >= 0} {set mirrored [expr {!$mirrored}]}
         for {set i 0} {$i <= $nf} {incr i} {
             set xi [expr {$xc + ($i - $nf / 2.0) * $pitch * ($mirrored ? -1 : 1)}]
             pin $row [expr {$i % 2 ? $drain : $source}] bottom $xi $diffusion_bottom
@@ -289,6 +294,23 @@ foreach {row spec} $rows {
 draw_resistors loads $segments $resistor_top $resistor_bottom $y
 lappend order loads
 
+# twins on tracks of their own, and the band between those two tracks in each row and zone.
+# The gate zones of the two pairs get no band, because their outer stubs lie under or beside
+# metal3 columns and the longer stubs of the inner twin already give it the same load
+set twins {xp xn op on pre_p pre_n inp inn bp bn}
+set unbanded {input,top preamp,top}
+array set band {}
+foreach {first second} $twins {
+    foreach key [array names track_y *,$first] {
+        set twin [string range $key 0 end-[string length $first]]$second
+        if {![info exists track_y($twin)] || $track_y($key) == $track_y($twin)} continue
+        lassign [split $key ,] row zone
+        if {[lsearch -exact $unbanded $row,$zone] >= 0} continue
+        lappend band($row,$zone) [list [expr {min($track_y($key), $track_y($twin))}] \
+            [expr {max($track_y($key), $track_y($twin))}]]
+    }
+}
+
 # pins to their tracks: metal1 from the stripe end, via1 on the track
 array set span {}
 foreach item $pins {
@@ -303,7 +325,22 @@ foreach item $pins {
         }
     }
     set yt $track_y($row,$zone,$net)
-    rect m1 [expr {$x - 0.115}] [expr {min($start, $yt)}] [expr {$x + 0.115}] [expr {max($start, $yt)}]
+
+    # a stub that ends inside a twin band runs on across the whole band, so that each twin
+    # crosses the other and every track between them exactly once
+    set end $yt
+    if {[info exists band($row,$zone)]} {
+        foreach pair $band($row,$zone) {
+            lassign $pair low high
+            if {$yt < $low - 0.01 || $yt > $high + 0.01} continue
+            set end [expr {abs($low - $start) > abs($high - $start) ? $low : $high}]
+        }
+    }
+    rect m1 [expr {$x - 0.115}] [expr {min($start, $end)}] [expr {$x + 0.115}] [expr {max($start, $end)}]
+    if {$end != $yt} {
+        at $x $end 0.26 0.36
+        paint m1
+    }
     via1_tall $x $yt
     lappend span($row,$zone,$net) $x
 }
@@ -356,7 +393,7 @@ foreach net [array names levels] {
     if {[llength $levels($net)] < 2 && [lsearch $ports $net] < 0} continue
     if {[lsearch -exact $column_nets $net] < 0} {error "$net needs a column"}
 }
-set reached {}
+array set extent {}
 foreach {net x width} $columns {
     set keys {}
     foreach key [array names span *,$net] {
@@ -370,13 +407,38 @@ foreach {net x width} $columns {
         set low [expr {$low - 0.2}]
         set high [expr {$high + 0.2}]
     }
+    set extent($net,$x) [list $keys $low $high]
+}
+
+# a twin's column and its mirror image on the other twin run over the same height
+foreach {first second} $twins {
+    foreach name [array names extent $first,*] {
+        set x [lindex [split $name ,] 1]
+        set mirror {}
+        foreach other [array names extent $second,*] {
+            if {abs([lindex [split $other ,] 1] + $x) < 0.001} {set mirror $other}
+        }
+        if {$mirror eq {}} continue
+        lassign $extent($name) keys low high
+        lassign $extent($mirror) other_keys other_low other_high
+        set low [expr {min($low, $other_low)}]
+        set high [expr {max($high, $other_high)}]
+        set extent($name) [list $keys $low $high]
+        set extent($mirror) [list $other_keys $low $high]
+    }
+}
+
+set reached {}
+foreach {net x width} $columns {
+    lassign $extent($net,$x) keys low high
     rect m3 [expr {$x - $width / 2.0}] [expr {$low - 0.2}] [expr {$x + $width / 2.0}] [expr {$high + 0.2}]
     foreach key $keys {
         via2 $x $track_y($key)
         lappend reached $key
     }
     foreach key $keys {lappend span($key) $x}
-    if {![info exists column_top($net)]} {set column_top($net) [list $x $high]}
+    set heights [lmap key $keys {set track_y($key)}]
+    if {![info exists column_top($net)]} {set column_top($net) [list $x [tcl::mathfunc::max {*}$heights]]}
 }
 foreach net [array names levels] {
     if {[lsearch -exact $column_nets $net] < 0} continue
@@ -386,7 +448,7 @@ foreach net [array names levels] {
 }
 
 # the two sides of a differential net get tracks of one length wherever they lie on two tracks
-foreach {first second} {xp xn op on pre_p pre_n inp inn bp bn} {
+foreach {first second} $twins {
     foreach key [array names span *,$first] {
         set twin [string range $key 0 end-[string length $first]]$second
         if {![info exists span($twin)] || $track_y($key) == $track_y($twin)} continue
@@ -396,8 +458,9 @@ foreach {first second} {xp xn op on pre_p pre_n inp inn bp bn} {
     }
 }
 
-# the clock line over the latch's halves reaches as far to the left as to the right
-foreach key [array names span latch_p,*,clk] {
+# the clock line over the latch's halves, and the tail line under the input pair, reach as far to
+# the left as to the right
+foreach key [concat [array names span latch_p,*,clk] [array names span input,bottom,tail]] {
     set reach [tcl::mathfunc::max {*}[lmap x $span($key) {expr {abs($x)}}]]
     lappend span($key) [expr {-$reach}] $reach
 }
