@@ -563,3 +563,41 @@ drawn ABBA the offset rose to 5.71 mV, because the middle units' on drains
 ran deeper beside xn than the outer op drains beside xp (2.84 against
 1.49 fF). The latch halves are now mirror images, with the crossing on two
 equal tracks and a symmetric clk track, which gave -0.67 mV at tt.
+
+OTA1 wiring over its 1 pF
+-------------------------
+
+The first compact OTA1 carried 1,096 fF of extracted wiring against the
+plan's 1 pF, of which 296 fF was n-well to substrate. The tail row now
+shares the source row's ring line and so its n-well, the source stripes of
+the source and sink rows run on metal1 to their rings instead of on
+full-width tracks, the input row keeps one tail track, the MIMs are drawn
+with the generator's contact coverage at a tenth of the plate (Magic counted
+metal4 over the whole top plate as capacitance between the plates, on top of
+the MIM itself), four MIMs moved into a band below the cascode rows and the
+vdd column moved in: 974 fF in 11,766 um2. A ring margin of 0.35 um failed
+difftap.3 and licon.2 and stays at 0.5 um; removing both empty gaps of the
+tail row moved the booster devices off their columns, so only one went and
+the row is centred on m_tail; a dummy left without a body track is tied to
+its ring on metal1; and rings that sat off the vss columns reached vss only
+through the substrate, which LVS rejects, so each gets a metal2 stub to its
+column. The PMOS booster's loop lost about 2 degrees with the shorter
+columns (51.5 degrees at ff_hot, against 45).
+
+Comparator offset from unequal twins
+------------------------------------
+
+The first drawn comparator's offset was -0.62 to -0.81 mV over the corners
+against +0.05 mV on the schematic, and the model counts it: at ss_hot it
+cost about 0.2 dB of SNDR, which then stood at 71.98 dB against 72 in the
+CI run of f28c63b. The twins were unequal by about 0.1 fF (op 11.55 against
+on 11.65 fF, xp 9.92 against xn 9.84 fF). The inn units of the latch input
+pair are now drawn turned, so that each drain has its own source on one side
+and the other drain on the other, every stub that ends between two twin
+tracks runs across both, each twin's metal3 column has its mirror image of
+the same height, and the input row's tail line reaches as far left as right.
+The offset is +0.13 to +0.14 mV. In the gate zones of the input pair and the
+preamplifier the stubs stay short, because running them across put pre_p
+and inp under metal3 columns and moved the offset by -0.36 mV. A mirror
+column first went unfound because it was looked up by the formatted string
+of -x (-3 against -3.0); columns are matched by value.

@@ -30,9 +30,9 @@ Block diagram
 
 | Block | Contents |
 |---|---|
-| ota1 | folded cascode, pfet_01v8_lvt input pair, 80 uA tail, 5 um sinks and 2 um top sources on local references for flicker noise, two auxiliary amplifiers with their own continuous-time CMFB, switched-capacitor CMFB; drawn in Magic |
+| ota1 | folded cascode, pfet_01v8_lvt input pair, 80 uA tail, 5 um sinks and 2 um top sources on local references for flicker noise, two auxiliary amplifiers with their own continuous-time CMFB, switched-capacitor CMFB whose reference comes from an eighth-scale replica of the folding branch |
 | ota2 | plain folded cascode, 30 uA tail, switched-capacitor CMFB |
-| comparator | StrongARM latch with a NOR SR latch |
+| comparator | resistor-loaded preamplifier, StrongARM latch and NOR SR latch, whose outputs v and v_n stay in the loop, and a buffer of its own for the port d (1 pF) |
 | bias | cascode bias generator from the 10 uA bench current, and the OTA input common mode vcmi of about 0.5 V |
 | clkgen | non-overlapping phases with early phases, the comparator clock and the DAC gating |
 | tgate_in, tgate_mid, tgate_n, tgate_ns | transmission gates of kit devices, one cell per size |
@@ -53,25 +53,29 @@ noise in model/ runs the loop equations with every term taken from the
 netlist and from block testbenches at the same corner, and judges the SNDR
 row.
 
-OTA1 layout
------------
+Layouts
+-------
 
-OTA1 is drawn by layout/ota1.tcl, a Magic script that reads the devices,
-sizes and nets of the schematic's netlist, places the kit's own device
-generators in rows and wires
-each row through a metal2 channel beneath it, with metal4 spines at the
-right. The input pair is common-centroid (ABBAABBA) with dummies at both
-ends; the sinks and the top sources are interdigitated the same way with
-dummies; each auxiliary amplifier's pair sits side by side between dummies.
-Every device has its own guard ring, and the CMFB, load and compensation
-MIMs form one row. The cell measures 179 um by 183 um (32,795 um2).
-`make layout` writes build/layout/ota1.gds, runs Magic's C-only extraction
-through `signoff extract` and merges the parallel fingers of that netlist
-into one device each, which halves the simulation time with the same
-figures (see the design notes); both configurations simulate the merged
-netlist, which signoff matches against the schematic.
+Every block of the table is drawn by a Magic script of its own,
+layout/NAME.tcl, which reads the devices, sizes and nets of the schematic's
+netlist and places the kit's own device generators in rows that read as the
+cell's floorplan, wired on fixed tracks (metal1 and metal2 in a row, metal3
+columns between rows) from tables written in the script. layout/draw.tcl
+holds the procedures that the scripts share: the netlist reader, kit
+devices, vias, guard rings and port labels. `make layout` writes
+build/layout/NAME.gds, runs Magic's C-only extraction through `signoff
+extract` and merges the parallel fingers of that netlist into one device
+each (tools/merge_fingers.py), which halves the simulation time. Each cell
+has a configuration of its own (signoff/NAME.toml; the four switches share
+signoff/switches.toml) with one row on its extracted view at every corner,
+and signoff/bendsm.toml lists every cell with its layout, so that every row
+of the modulator, the whole-circuit run and the model simulate the
+extracted cells. The estimated wire loads have left the drawn schematics.
+The capacitors and the assembled modulator are not drawn yet.
 
-![OTA1 layout, metal and MIM layers](doc/ota1_layout.png)
+LAYOUT_TABLE
+
+![Every drawn cell at one scale, metal and MIM layers](doc/cells_layout.png)
 
 Results
 -------
@@ -143,7 +147,7 @@ matplotlib. On a fresh machine these two commands do all the set-up and run:
     make test         # the project's tests, then signoff run on each configuration
 
 `make modulator` installs the Python packages, writes the netlists from
-the schematics, draws and extracts OTA1 (`make layout`), and runs the
+the schematics, draws and extracts every cell (`make layout`), and runs the
 modulator bench at the typical corner: the whole-circuit deck once, then
 the model at the same corner and input. `make test` builds the same, checks
 the drain-voltage table of the OTA1 headroom deck against the OTA1 netlist,
