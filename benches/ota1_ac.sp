@@ -14,10 +14,8 @@ cvgn vgn vss 5f
 
 * gear, so that the clocked transient of an amplifier whose loops have failed (railed or
 * ringing outputs) still ends and the deck reports its gain; on a working amplifier the
-* figures are those of the trapezoidal rule. A failed amplifier's floating nodes still
-* stalled the transient at ff_cold, so every node has 100 Gohm to ground, 0.3% of the
-* output resistance
-.option method=gear rshunt=1e11
+* figures are those of the trapezoidal rule
+.option method=gear
 
 .save v(outp) v(outn) v(vgp) v(vgn) v(inp) v(inn) v(xdut.cmfb) v(vbn) v(vcm) v(vcmi) v(offset) i(vtp) i(vtn)
 
