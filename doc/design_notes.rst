@@ -601,3 +601,18 @@ preamplifier the stubs stay short, because running them across put pre_p
 and inp under metal3 columns and moved the offset by -0.36 mV. A mirror
 column first went unfound because it was looked up by the formatted string
 of -x (-3 against -3.0); columns are matched by value.
+
+Swapped-booster fault against the compact layout
+------------------------------------------------
+
+The compact OTA1 script draws each gate on a track of its row's table, so
+with the NMOS booster's inputs swapped in the schematic (the planted fault)
+the build stops: n_aux_in_p has no track for fold_n in the input row. A
+variant of the patch that also trades the input row's fold_p and fold_n
+tracks builds, and its gain deck gives -4.3 to 24.0 dB at tt, ss_cold,
+ss_hot and ff_hot, but at ff_cold the deck's clocked transient ran for over
+20 minutes on the broken amplifier. 100 Gohm from every node to ground
+(``rshunt``) ends that transient in 22 s and costs the healthy gain 0.2 dB,
+but stops the healthy deck's transient at 1.4 fs at ss_hot (timestep too
+small), and ota1_loops finds no booster crossover on the faulted circuit.
+The fault is kept as written and stands in signoff/pending as not caught.
