@@ -172,12 +172,13 @@ Performance
 -----------
 
 Every figure below comes from the clean-clone CI run (``.ci/run``, whose
-``make test`` runs ``signoff run`` on signoff/bendsm.toml and
-signoff/ota1.toml) of commit e4bc292, whose circuits, benches and model are
-those described here. That run ended in SIGNOFF PASS for both
-configurations, every row met and all four planted faults caught. The source column says whether a figure comes from the
-model, the transistor schematic, or OTA1's extracted layout (Magic, C only).
-Blocks other than OTA1 are schematics with estimated wire loads.
+``make test`` runs ``signoff run`` on each configuration in signoff/) of
+commit 7360e3b, whose circuits, benches and model are those described here.
+That run ended in SIGNOFF PASS for the six configurations of the drawn cells
+and SIGNOFF OPEN for signoff/bendsm.toml, whose one open item is a planted
+fault that is not caught; every row is met at the five corners. Every drawn
+cell is simulated from its extracted layout (Magic, C only), and the Source
+column says where a row uses a schematic instead.
 
 .. list-table::
    :header-rows: 1
@@ -188,130 +189,207 @@ Blocks other than OTA1 are schematics with estimated wire loads.
      - Result
      - Worst at
      - Source
-   * - SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds
+   * - model_sndr: SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds
      - at least 72 dB
-     - 72.43 dB
+     - 72.16 dB
      - ss_hot
-     - model, extracted OTA1
-   * - SNDR, stretch row
-     - 78 dB, reported only
-     - 72.43 dB, not met
+     - model, every cell extracted
+   * - model_sndr_stretch (stretch)
+     - at least 78 dB
+     - 72.16 dB
      - ss_hot
-     - model
-   * - model against transistors, weighted mean at a quarter of full scale
+     - model, every cell extracted
+   * - model_agreement: weighted means of the model and the transistors, from the modulator bench's one run
      - at most 0.5% of full scale
-     - 0.040%
-     - tt, ff_cold
-     - model and transistors
-   * - weighted-mean error over 200 clocks, quarter of full scale
+     - 0.0396%
+     - ss_cold
+     - model and transistors, every cell extracted
+   * - function_typical: weighted-mean error at a quarter of full scale
      - at most 1% of full scale
-     - 0.030% at tt, 0.030% at every corner
-     - tt, ff_cold
-     - transistors, OTA1 extracted
-   * - start-up, both integrator common modes within 20 mV
+     - 0.009901%
+     - tt
+     - transistors, every cell extracted, 1 pF on d
+   * - function_corners: the same at every corner
+     - at most 1%
+     - 0.0297%
+     - ss_cold
+     - transistors, every cell extracted, 1 pF on d
+   * - startup: both integrator common modes within 20 mV, preset held until 1 us after the supply is up
      - at most 5 us
-     - 2.54 us, 1.18 us at tt, with preset held until 1 us after the supply
-       is up
-     - ff_cold
-     - transistors, OTA1 extracted
-   * - power at 1.8 V, bias current included
+     - 1.566 us
+     - ss_cold
+     - transistors, every cell extracted, 1 pF on d
+   * - power, bias current included
      - at most 1500 uW
-     - 660 uW
+     - 697.5 uW
      - tt
-     - transistors, OTA1 extracted
-   * - OTA1 DC gain
+     - transistors, every cell extracted, 1 pF on d
+   * - ota1_dc_gain
      - at least 80 dB
-     - 107.9 dB extracted, 108.1 dB schematic
-     - ss_hot
-     - extracted and schematic
-   * - OTA1 DC gain, stretch row
-     - 90 dB, reported only
-     - 107.9 dB, met
-     - ss_hot
-     - extracted
-   * - OTA1 unity-gain frequency
+     - 102 dB
+     - ff_hot
+     - OTA1 and bias extracted
+   * - ota1_dc_gain_schematic
+     - at least 80 dB
+     - 101.9 dB
+     - ff_hot
+     - OTA1 schematic, bias extracted
+   * - ota1_dc_gain_stretch (stretch)
+     - at least 90 dB
+     - 102 dB
+     - ff_hot
+     - OTA1 and bias extracted
+   * - ota1_ugf
      - at least 30 MHz
-     - 60.9 MHz
+     - 66.59 MHz
      - ss_hot
-     - extracted
-   * - OTA1 phase margin
+     - OTA1 and bias extracted
+   * - ota1_phase_margin
      - at least 60 deg
-     - 82.4 deg
-     - ss_hot
-     - extracted
-   * - OTA1 boosting loops, CMFB loop, hold phase
+     - 81.7 deg
+     - ff_hot
+     - OTA1 and bias extracted
+   * - ota1_aux_loops
      - at least 45 deg
-     - 57.4, 93.5 and 57.2 deg
-     - ff_cold, ss_hot, ff_cold
-     - extracted
-   * - OTA1 supply rejection from vdd and from vss at 40 kHz, 30 mismatch samples
-     - at least 60 dB
-     - 68.3 and 68.3 dB
-     - tt, sample 10
-     - schematic
-   * - OTA1 input-referred noise, 10 Hz to 40 kHz
-     - at most 15 uV
-     - 13.0 uV
+     - 51.51 deg
+     - ff_hot
+     - OTA1 and bias extracted
+   * - ota1_cmfb_loop
+     - at least 45 deg
+     - 90.7 deg
      - ss_hot
-     - extracted, estimate from .noise
-   * - OTA2 phase margin, CMFB loop, hold phase
-     - at least 60, 45 and 45 deg
-     - 87.9, 88.2 and 84.8 deg
+     - OTA1 and bias extracted
+   * - ota1_hold_stability
+     - at least 45 deg
+     - 51.03 deg
+     - ff_hot
+     - OTA1 and bias extracted
+   * - ota1_psrr_vdd, worst of 30 mismatch samples
+     - at least 60 dB
+     - 68.9 dB
+     - tt sample 10
+     - OTA1 schematic, bias extracted
+   * - ota1_psrr_vss, worst of 30 mismatch samples
+     - at least 60 dB
+     - 68.89 dB
+     - tt sample 10
+     - OTA1 schematic, bias extracted
+   * - ota1_inband_noise (the project's row), 10 Hz to 40 kHz
+     - at most 15 uV
+     - 13.56 uV
+     - ff_hot
+     - OTA1 and bias extracted, .noise estimate
+   * - ota2_phase_margin
+     - at least 60 deg
+     - 86.99 deg
      - ff_cold
-     - schematic
-   * - comparator offset, 30 mismatch samples
-     - reported only
-     - -6.2 to +5.3 mV
-     - tt
-     - schematic
-   * - decimator words against the direct kernel sum
-     - 0 failures
+     - OTA2 and bias extracted
+   * - ota2_cmfb_loop
+     - at least 45 deg
+     - 88.68 deg
+     - ff_cold
+     - OTA2 and bias extracted
+   * - ota2_hold_stability
+     - at least 45 deg
+     - 85.53 deg
+     - ss_hot
+     - OTA2 and bias extracted
+   * - comparator_offset (stretch, no limit), 30 mismatch samples
+     - none
+     - -6.92 to +5.66 mV
+     - tt sample 1
+     - comparator, clkgen and switches extracted
+   * - decimator_bench: words that differ from the direct kernel sum
      - 0
+     - 0 words
      - 
      - RTL, Icarus
-   * - decimator unknown output bits after reset
+   * - decimator_reset: unknown output bits after reset
      - 0
-     - 0
+     - 0 outputs
      - 
      - RTL, Icarus
-   * - decimator droop at 40 kHz
+   * - decimator_droop at 40 kHz
      - at most 0.7 dB
-     - 0.672 dB
+     - 0.6719 dB
      - 
      - RTL, Icarus
-   * - decimator routing and antenna markers
+   * - decimator_violations: routing and antenna markers
      - 0
-     - 0
+     - 0 markers
      - 
      - OpenROAD flow
-   * - decimator setup slack, slow library, 5% derate
+   * - decimator_setup_slack, 5% derate
      - at least 0
-     - 154.36 ns
-     - ss, 1.60 V, 100 C
-     - routed, extracted parasitics
-   * - decimator hold slack, fast library, 5% derate
-     - at least 0
-     - 0.283 ns
-     - ff, 1.95 V, -40 C
-     - routed, extracted parasitics
-   * - OTA1 layout: DRC, LVS
-     - zero errors, match
-     - clean, 80 devices and 16 ports match
+     - 154.4 ns
      - 
+     - routed
+   * - decimator_hold_slack, 5% derate
+     - at least 0
+     - 0.2833 ns
+     - 
+     - routed
+   * - ota1_dc_gain_extracted (signoff/ota1.toml)
+     - at least 80 dB
+     - 102 dB
+     - ff_hot
+     - OTA1 extracted, bias schematic
+   * - ota2_phase_margin_extracted (signoff/ota2.toml)
+     - at least 60 deg
+     - 86.99 deg
+     - ff_cold
+     - OTA2 extracted, bias schematic
+   * - comparator_decisions_extracted (signoff/comparator.toml)
+     - 0
+     - 0 
+     - tt
+     - comparator extracted, clkgen and switches schematic
+   * - bias_set_points_extracted (signoff/bias.toml), smallest margin inside the ranges
+     - at least 0
+     - 5.126 mV
+     - ff_cold
+     - bias extracted
+   * - clkgen_gap_extracted (signoff/clkgen.toml)
+     - at least 1 ns
+     - 3.709 ns
+     - ff_cold
+     - clkgen extracted
+   * - tgate_in_on_resistance (signoff/switches.toml)
+     - at most 4 kOhm
+     - 2.793 kOhm
+     - ss_cold
+     - switch extracted
+   * - tgate_mid_on_resistance
+     - at most 22 kOhm
+     - 19.92 kOhm
+     - ss_cold
+     - switch extracted
+   * - tgate_n_on_resistance
+     - at most 15.5 kOhm
+     - 1.37 kOhm
+     - ss_hot
+     - switch extracted
+   * - tgate_ns_on_resistance
+     - at most 75 kOhm
+     - 9.55 kOhm
+     - ss_hot
+     - switch extracted
+   * - layout of each drawn cell: DRC in KLayout and Magic, LVS
+     - zero errors, match
+     - clean and matched, all nine cells
+     -
      - layout
 
-The SNDR at the other corners is 72.82 dB at tt, 72.84 dB at ss_cold and
-73.39 dB at ff_cold. The margin at ss_hot is 0.43 dB, against about 0.3 dB
-in the plan's noise budget, and the worst of four seeds moves by a few
-tenths of a dB with small changes of the parameters (see the design
-notes). The output offset is untrimmed and only reported. The comparator
-offset at nominal devices (0.043 to 0.049 mV, found by bisection to
-0.09 mV) is
-suppressed by the loop gain, so the model's output mean at the judged tone is
-0 to within the record's resolution at every corner. The model takes the
-comparator at nominal devices, and the offsets of its mismatch samples (up
-to 6.2 mV) have not been run through the model. OTA1's own input offset and
-the switches' charge injection are not in the model.
+The SNDR is 72.78 dB at tt, 72.79 dB at ss_cold, 72.16 dB at ss_hot,
+73.39 dB at ff_cold and 72.35 dB at ff_hot. The margin at ss_hot is
+0.16 dB, and the worst of four seeds moves by a few tenths of a dB with
+small changes of the parameters (see the design notes). The output offset
+is untrimmed and only reported. The extracted comparator's offset at
+nominal devices (0.125 to 0.140 mV, found by bisection to 0.09 mV) is
+suppressed by the loop gain. The model takes the comparator at nominal
+devices, and the offsets of its mismatch samples (up to 6.9 mV) have not
+been run through the model. OTA1's own input offset and the switches'
+charge injection are not in the model.
 
 Model
 -----
@@ -368,88 +446,105 @@ input, and compares their weighted means.
 
 .. list-table:: Model parameters in the CI run
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 35 13 13 13 13 13
 
    * - Parameter
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_hot
    * - OTA1 DC gain (dB)
-     - 110.4
-     - 113.0
-     - 107.9
-     - 111.8
+     - 109.1
+     - 112.5
+     - 106.6
+     - 110.7
+     - 102.0
    * - OTA1 feedback factor in the loop
+     - 0.571
+     - 0.589
+     - 0.577
      - 0.567
-     - 0.585
-     - 0.573
-     - 0.562
+     - 0.551
    * - OTA1 loop crossover (MHz)
-     - 66.7
-     - 69.6
-     - 53.1
-     - 90.7
+     - 72.0
+     - 74.9
+     - 57.4
+     - 97.9
+     - 73.0
    * - OTA1 slew rate in the loop (V/us)
-     - 110
-     - 92
-     - 93
-     - 133
+     - 119
+     - 99
+     - 100
+     - 143
+     - 140
    * - OTA2 DC gain (dB)
      - 57.0
      - 60.2
      - 56.2
      - 57.8
+     - 53.3
    * - OTA2 crossover (MHz)
-     - 47.4
-     - 56.8
-     - 38.6
-     - 63.8
+     - 44.9
+     - 53.7
+     - 36.7
+     - 60.2
+     - 43.1
    * - OTA2 slew rate (V/us)
-     - 14.2
-     - 14.1
-     - 15.1
-     - 11.6
+     - 13.4
+     - 14.3
+     - 15.9
+     - 11.3
+     - 13.0
    * - comparator offset (mV)
-     - 0.046
-     - 0.048
-     - 0.049
-     - 0.043
+     - 0.135
+     - 0.140
+     - 0.140
+     - 0.125
+     - 0.129
    * - comparator noise at its input, rms (uV)
-     - 316
-     - 286
-     - 387
-     - 243
+     - 218
+     - 203
+     - 276
+     - 162
+     - 232
    * - in-band kT/C of the input (uV)
      - 22.7
      - 18.8
      - 23.3
      - 21.3
+     - 26.4
    * - in-band OTA1 white noise, folded (uV)
-     - 24.0
-     - 19.1
      - 24.8
-     - 22.2
+     - 19.6
+     - 25.6
+     - 23.0
+     - 30.4
    * - in-band OTA1 noise from .noise, at the input (uV)
-     - 12.9
+     - 12.8
+     - 11.9
+     - 13.1
      - 12.0
-     - 13.2
-     - 12.1
+     - 13.7
    * - total in-band noise and distortion (uV)
-     - 91.5
-     - 91.3
-     - 95.7
+     - 91.9
+     - 91.8
+     - 98.6
      - 85.7
+     - 96.6
    * - SNDR (dB)
-     - 72.82
-     - 72.84
-     - 72.43
+     - 72.78
+     - 72.79
+     - 72.16
      - 73.39
+     - 72.35
    * - weighted mean, model and transistors
+     - 0.2501, 0.2501
      - 0.2501, 0.2497
      - 0.2501, 0.2499
      - 0.2501, 0.2499
-     - 0.2501, 0.2497
+     - 0.2501, 0.2499
+
 
 The noise totals are input-referred differential rms over the band, and
 include the quantization noise. The clocked noise of the circuit is an
@@ -475,23 +570,28 @@ equations. ``make sizing`` runs it beside the gain decks.
    * - Source
      - UGF
      - Against the equations
-   * - equations 1, 4 and 5 (GBW0 85.7 MHz, P3 321.5 MHz)
-     - 83.0 MHz
+   * - equations 1, 4 and 5 (GBW0 85.6 MHz, P3 305.2 MHz)
+     - 82.6 MHz
      -
    * - ngspice, schematic
-     - 77.3 MHz
-     - -7%
+     - 77.5 MHz
+     - -6%
    * - ngspice, extracted layout
-     - 70.2 MHz
-     - -15%
+     - 76.3 MHz
+     - -8%
 
 The equations leave out the pole at the source of the PMOS cascode and the
 doublets of the boosting loops, which the schematic adds, and the wiring of
-the layout, which carries 2.1 pF in all. The paper reports
+the compact layout, which carries 974 fF in all. The paper reports
 its own simulated and measured GBW within 30% of the optimization.
 
 Curves
 ------
+
+The three curves of the model were made by ``make sweeps`` before the leaf
+cells other than OTA1 were drawn, with those blocks as schematics with
+estimated wire loads; the Bode plot and the layout picture are of the
+design described here.
 
 .. figure:: model_spectrum.png
 
@@ -515,11 +615,11 @@ Curves
 .. figure:: ota1_bode.png
 
    Open-loop gain and phase of OTA1 in the integrating phase, extracted, tt
-   (``make sizing``). DC gain 110.5 dB, UGF 70.2 MHz, phase margin 82.7 deg.
+   (``make sizing``). DC gain 108.9 dB, UGF 76.3 MHz, phase margin 83.8 deg.
 
 .. figure:: ota1_layout.png
 
-   OTA1 layout, metal and MIM layers, 179 um by 183 um.
+   OTA1 layout, metal and MIM layers, 115.8 um by 101.6 um (``make doc/ota1_layout.png``).
 
 Limitations
 -----------
@@ -532,7 +632,6 @@ row is judged at 1015.6 Hz, and the dip is reported by the tone sweep.
 The 45 us whole-circuit run takes over the plan's 10 minute budget at
 ff_cold. It is listed as open in signoff/pending.
 
-Only OTA1 is laid out. OTA2, the comparator, the bias cell, the clock
-generator and the switches are schematics with estimated wire loads, and
-their layout, with that of the whole modulator, is later work. The
-decimator is placed and routed on its own.
+Every active cell and switch is drawn and simulated extracted; the
+capacitor arrays and the assembled modulator, with its flat extraction, are
+later work. The decimator is placed and routed on its own.

@@ -207,12 +207,12 @@ the test or run that covers it. The recorded results follow the table.
 Recorded results
 ----------------
 
-Each result below comes from the make target that the table names, as run
-on the design that this manual describes. OTA1 is simulated from its
-extracted layout wherever a bench takes the netlists that signoff lists,
-and from its schematic, which carries no wire loads, in ota1_vds and
-ota1_psrr; each entry says which. The
-other blocks are schematics with estimated wire loads. R1 and R7 come from
+Each result below comes from the make target that the table names. The
+results up to B5 and the crossings were run before every cell was drawn:
+OTA1 is simulated there from its extracted layout wherever a bench takes the
+netlists that signoff lists, and from its schematic in ota1_vds and
+ota1_psrr, and the other blocks were schematics with estimated wire loads.
+C5 and C6 come from runs with every cell extracted, as their entries say. R1 and R7 come from
 the model, with its parameters from the block testbenches of the sign-off
 run (OTA1 extracted).
 
@@ -352,6 +352,30 @@ B5 (modulator bench, start-up)
 B1 and B2
    Not run: the sensor and power-down modes are not built yet, and both
    cases stand in signoff/pending.
+
+C5 (comparator and modulator benches)
+   The comparator cell keeps the SR latch's outputs v and v_n in the loop
+   and drives d through three inverters sized for 1 pF. The comparator bench
+   loads d with 1 pF: 10 to 90% edges of 1.49 ns at ss_cold and 0.85 to
+   1.29 ns at the other corners (extracted comparator), against 2 ns. Every
+   whole-circuit run of the CI of 7360e3b loads d with 1 pF: weighted-mean
+   error 0.0099 to 0.0297% of full scale and start-up 1.18 to 1.57 us over
+   the five corners. Met.
+
+C6 (modulator bench)
+   Before, with the extracted OTA1 of 5932632 and the other blocks as
+   schematics with estimated wire loads (a copy of the 5 us deck run to
+   8 us, 0.2 V input, samples from 5 to 8 us): OTA1's output common mode
+   sat -0.9 to +2.6 mV from vdd/2 at tt, -16.0 to -12.4 mV at ss_cold,
+   -3.9 to -1.0 mV at ss_hot, +0.4 to +4.8 mV at ff_cold and +17.1 to
+   +20.1 mV at ff_hot; OTA2's within -4.9 to +6.7 mV. After, with OTA1's
+   CMFB reference from its replica and every cell extracted, at the sample
+   instants after 5 us of the 45 us runs in the CI of 7360e3b: OTA1 +0.2 to
+   +1.0 mV at tt, -1.4 to -0.3 mV at ss_cold, -1.6 to +0.3 mV at ss_hot,
+   +2.3 to +3.2 mV at ff_cold and +2.4 to +3.3 mV at ff_hot; OTA2 +1.7 to
+   +1.9, -5.1 to -4.9, -4.8 to -4.5, +7.3 to +7.9 and +7.4 to +7.8 mV.
+   Start-up ends at every corner, 1.18 us at ff_hot. Every row is met at
+   the five corners. Met (10 mV or less).
 
 Crossings (``make crossings``)
    Each block's shortest bench at ss 1.62 V -40 C with low passives, ff
