@@ -1,9 +1,10 @@
 # Magic writes every finger as a device of its own, which doubles the whole-circuit run time.
 # Fingers that share model, size, gate, body and channel nets become one device of that many
 # fingers, as the schematic writes it (total width and junction geometry, nf set), because the
-# kit's models take their narrow-width shift and mismatch from the total width; dummies with one net on all four terminals
-# are dropped, and capacitors are kept as written. Magic numbers its resistors, so a resistor whose
-# model and nets match one of the schematic's takes that one's name, which benches alter.
+# kit's models take their narrow-width shift and mismatch from the total width. Dummies with one
+# net on all four terminals are dropped, and capacitors are kept as written. Magic numbers its
+# resistors, so a resistor whose model and nets match one of the schematic's takes that one's
+# name, which benches alter.
 
 import re
 import sys
