@@ -1,12 +1,12 @@
 * supplies and bias
-.param period=195.3125n acvdd=0 acvss=0 aid=1e12 input_cm_offset=0
+.param period=195.3125n acvdd=0 acvss=0 aid=1e12 input_cm_offset=0 rsource=10meg
 vsup sup 0 dc {vdd} ac {acvdd}
 rsup sup vdd 0.5
 vgnd vss 0 dc 0 ac {acvss}
 vcm0 cm0 0 {vdd/2}
 rcm cm0 vcm 100
 ibias vdd iref 10u
-rbias vdd iref 10meg
+rbias vdd iref {rsource}
 xbias iref vbn vbnc vbp vbpc vcmi vdd vss bias
 
 * two-phase clock starting in phi2, 4 ns non-overlap; .op and .ac see the dc values

@@ -2,15 +2,35 @@ ota1 supply rejection in the integrating phase
 
 .include benches/ota1_fixture.sp
 
-* integrating phase: Cs1 to the reference side, Ci1 across, 0.5 pF load
-cs1p vgn vcmi 0.5p
-cs1n vgp vcmi 0.5p
-ci1p outp vgn 1p
-ci1n outn vgp 1p
+* the datasheet's 10 uA, with no shunt across the source
+.param rsource=1e15
+
+* integrating phase: Cs1 through its dac switch to a reference and through its
+* virtual-ground switch to the input, Ci1 across, 0.5 pF load; the switches are held on
+* from the rails through the 100 Ohm of a phase driver
+renable vdd enable 100
+rdisable disable vss 100
+vrefp refp cm0 dc 0.4
+rrefp refp vrefp 100
+vrefn refn cm0 dc -0.4
+rrefn refn vrefn 100
+xs1p_ref vrefp s1p enable disable vdd vss tgate_in
+xs1n_ref vrefn s1n enable disable vdd vss tgate_in
+xs1p_vg t1p vgn enable disable vdd vss tgate_n
+xs1n_vg t1n vgp enable disable vdd vss tgate_n
+xcs1p t1p s1p sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+xcs1n t1n s1n sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+xci1p vgn outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xci1n vgp outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 clp outp vss 0.5p
 cln outn vss 0.5p
-cvgp vgp vss 5f
-cvgn vgn vss 5f
+
+.include benches/loads.sp
+xloads s1p s1n t1p t1n outp outn vgn vgp vss vss vss vss vss vss vss vss vss vss vcmi vss loop_filter_loads
+
+* with the trapezoidal rule or the default current tolerance the transient stops at its
+* first step in some mismatch samples at ff, 1.62 V, 85 C
+.option method=gear abstol=1e-13
 
 .save v(outp) v(outn) v(vgp) v(vgn) v(inp) v(inn) v(xdut.cmfb) v(vbn) v(vcm) v(vcmi) v(offset) i(vtp) i(vtn)
 
