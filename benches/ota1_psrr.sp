@@ -28,9 +28,7 @@ cln outn vss 0.5p
 .include benches/loads.sp
 xloads s1p s1n t1p t1n outp outn vgn vgp vss vss vss vss vss vss vss vss vss vss vcmi vss loop_filter_loads
 
-* with the trapezoidal rule or the default current tolerance the transient stops at its
-* first step in some mismatch samples at ff, 1.62 V, 85 C
-.option method=gear abstol=1e-13
+.option method=gear
 
 .save v(outp) v(outn) v(vgp) v(vgn) v(inp) v(inn) v(xdut.cmfb) v(vbn) v(vcm) v(vcmi) v(offset) i(vtp) i(vtn)
 
@@ -59,10 +57,11 @@ repeat 24
   end
 end
 
-* 1e12 H stalls the first time steps, and 1 MH is as open over 40 clocks
-alter laid = 1e6
-alter lfbp = 1e6
-alter lfbn = 1e6
+* 10 kH is as open over 40 clocks; 1 MH and more leave the first time step's matrix so badly
+* scaled that the transient stops there in some mismatch samples
+alter laid = 1e4
+alter lfbp = 1e4
+alter lfbn = 1e4
 tran 0.5n 7714.84n
 let cm = (v(outp) + v(outn))/2
 meas tran ctrl_tran find v(xdut.cmfb) at=7710n
