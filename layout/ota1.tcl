@@ -43,9 +43,9 @@ set rows [list \
         {vdd 2.2 top_p 1.5 top_n 0.9 outp -0.7 outn -0.7 gate_p_p {top 0.3} gate_p_n {bottom -0.9}
          n_aux_cm_dump {4.52 0.3} n_aux_cm {top 0.3} vbpc 3.92 n_aux_top_p -0.3 n_aux_top_n -0.3
          gate_n_p -0.9 gate_n_n -0.9 p_aux_fold_p -0.3 p_aux_fold_n -0.3 vcmref 0.3 cmref_top -0.3} \
-        [list [list vdd {} {n_aux_top_p n_aux_pcas_p n_aux_cm_dump_diode n_aux_cm_diode -0.9 n_aux_pcas_n n_aux_top_n -14}] \
+        [list [list vdd {} {n_aux_top_p n_aux_pcas_p n_aux_cm_dump_diode n_aux_cm_diode -0.9 n_aux_pcas_n n_aux_top_n -7.68}] \
             [list vdd {pfet_01v8_lvt 4 0.5 1} {d m_pcas_p m_pcas_n d}] \
-            [list vdd {} {-16 p_aux_pcas_p -1 p_aux_pcas_n m_cmref_pcas}]]] \
+            [list vdd {} {-9.68 p_aux_pcas_p -1 p_aux_pcas_n m_cmref_pcas}]]] \
     [list ncascodes 1 \
         {vss -2.2 vbpl 0 n_aux_cm_tail -0.9 n_aux_fold_p -1.5 n_aux_fold_n -1.5 n_aux_cm_dump 0.3 n_aux_cm -0.3
          gate_n_p {top 0.3} gate_n_n {bottom 0.3 5.175} vbnc 3.375 vbn 3.975 vbnl 4.575
