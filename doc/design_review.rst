@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand calculation, the SKY130 model cards and
 behavioural runs of the loop equations. A second review of the plan added the
-decimator case R9, and a review of the built schematics added R10 to R13.
+decimator case R9, a review of the built schematics added R10 to R13, and
+a supply-rejection run at the crossings added R14.
 A review of the plan's steps beyond the specification, by hand calculation
 alone, added B1 to B5, and a review before the modulator is assembled added
 C1 to C7, of which C5 and C6 are built and C1 to C4 and C7 come with the
@@ -138,6 +139,13 @@ the test or run that covers it. The recorded results follow the table.
      - Gear at reltol=3e-4 with the KLU solver and a largest step of 10 ns,
        once the comparator no longer needs reltol=1e-4.
      - The modulator bench's run time at each corner in the sign-off run.
+   * - R14
+     - One mismatch sample at ff, 1.62 V, 85 C, low passives rejects vdd by
+       59.84 dB: the PMOS booster's offset leaves a top source 28 mV above
+       Vdsat.
+     - medium
+     - 64 um PMOS cascodes.
+     - signoff/crossings.toml, 30 samples, both crossings.
    * - B1
      - A sensor mode made by the decimator ratio alone keeps the noise
        zeros near 20 kHz, outside its 10 kHz band, and gives about 76 dB
@@ -323,6 +331,18 @@ R13 (modulator bench)
    8.7 minutes at tt, 8.6 at ss_cold, 8.2 at ss_hot and 12.0 at ff_cold.
    Still not met at ff_cold.
 
+R14 (signoff/crossings.toml, and ``signoff sim`` over the five corners)
+   ota1_psrr over 30 samples in the integrating-phase deck (OTA1 schematic,
+   bias cell and switches extracted). Before, at ff, 1.62 V, 85 C with low
+   passives: 59.84 dB from vdd and 61.42 dB from vss (sample 10); at ss,
+   1.62 V, -40 C with low passives: 61.42 and 62.08 dB; over the five
+   corners: 61.95 and 63.54 dB (ff_hot, sample 10). After, with 64 um PMOS
+   cascodes: 70.21 and 67.14 dB at the ff crossing (samples 10 and 11),
+   70.41 and 72.37 dB at the ss crossing, and 72.27 and 70.49 dB over the
+   five corners (ff_hot, samples 10 and 11). Met (60 dB or more). CI runs
+   the locked rows at tt and signoff/crossings.toml at both crossings; the
+   five-corner run is outside CI.
+
 B3 (modulator bench, CI times)
    One whole-circuit run a corner now serves the function, start-up, power
    and agreement rows; the model_agreement bench is gone and the locked
@@ -388,5 +408,8 @@ Crossings (``make crossings``)
    more in the hold phase. Comparator: no wrong decision at 1 mV, decision
    time 0.47 to 1.06 ns, at least 3.5 ns before phi2e. The bias cell,
    clkgen and the switch sweep work at each crossing, the worst
-   on-resistance being tgate_mid's 20.1 kOhm at ss 1.62 V -40 C. Every row
-   met; none is listed in signoff/pending.
+   on-resistance being tgate_mid's 20.1 kOhm at ss 1.62 V -40 C. ota1_psrr
+   was not in that run, and at ff 1.62 V 85 C with low passives it missed
+   60 dB until the PMOS cascodes were widened (R14, and the design note on
+   the PMOS booster's offset). signoff/crossings.toml now holds it at both
+   low-supply crossings. Every other row met there.
