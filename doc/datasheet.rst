@@ -173,10 +173,16 @@ Performance
 
 Every figure below comes from the clean-clone CI run (``.ci/run``, whose
 ``make test`` runs ``signoff run`` on each configuration in signoff/) of
-commit 7360e3b, whose circuits, benches and model are those described here.
+commit 4c5cdf8, whose circuits, benches and model are those described here.
 That run ended in SIGNOFF PASS for the six configurations of the drawn cells
-and SIGNOFF OPEN for signoff/bendsm.toml, whose one open item is a planted
-fault that is not caught; every row is met at the five corners. Every drawn
+and for signoff/crossings.toml, and SIGNOFF OPEN for signoff/bendsm.toml,
+whose one open item is a planted fault that is not caught. Every row is
+judged and met at the five corners, except the two supply-rejection rows.
+CI runs their 30 mismatch samples at tt and at the two low-supply crossings
+(ff, 1.62 V, 85 C and ss, 1.62 V, -40 C, both with low passives), and a
+``signoff sim`` run of the same samples at the five corners outside CI gave
+at least 72.27 dB from vdd and 70.49 dB from vss (ff_hot). Their result
+below is the worst of all these runs, and each run meets the row. Every drawn
 cell is simulated from its extracted layout (Magic, C only), and the Source
 column says where a row uses a schematic instead.
 
@@ -191,17 +197,17 @@ column says where a row uses a schematic instead.
      - Source
    * - model_sndr: SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds
      - at least 72 dB
-     - 72.16 dB
+     - 72.34 dB
      - ss_hot
      - model, every cell extracted
    * - model_sndr_stretch (stretch)
      - at least 78 dB
-     - 72.16 dB
+     - 72.34 dB
      - ss_hot
      - model, every cell extracted
    * - model_agreement: weighted means of the model and the transistors, from the modulator bench's one run
      - at most 0.5% of full scale
-     - 0.0396%
+     - 0.0198%
      - ss_cold
      - model and transistors, every cell extracted
    * - function_typical: weighted-mean error at a quarter of full scale
@@ -211,8 +217,8 @@ column says where a row uses a schematic instead.
      - transistors, every cell extracted, 1 pF on d
    * - function_corners: the same at every corner
      - at most 1%
-     - 0.0297%
-     - ss_cold
+     - 0.009901%
+     - every corner
      - transistors, every cell extracted, 1 pF on d
    * - startup: both integrator common modes within 20 mV, preset held until 1 us after the supply is up
      - at most 5 us
@@ -221,59 +227,63 @@ column says where a row uses a schematic instead.
      - transistors, every cell extracted, 1 pF on d
    * - power, bias current included
      - at most 1500 uW
-     - 697.5 uW
+     - 698.2 uW
      - tt
      - transistors, every cell extracted, 1 pF on d
    * - ota1_dc_gain
      - at least 80 dB
-     - 102 dB
+     - 102.5 dB
      - ff_hot
      - OTA1 and bias extracted
    * - ota1_dc_gain_schematic
      - at least 80 dB
-     - 101.9 dB
+     - 102.5 dB
      - ff_hot
      - OTA1 schematic, bias extracted
    * - ota1_dc_gain_stretch (stretch)
      - at least 90 dB
-     - 102 dB
+     - 102.5 dB
      - ff_hot
      - OTA1 and bias extracted
    * - ota1_ugf
      - at least 30 MHz
-     - 66.59 MHz
+     - 65.8 MHz
      - ss_hot
      - OTA1 and bias extracted
    * - ota1_phase_margin
      - at least 60 deg
-     - 81.7 deg
+     - 81.76 deg
      - ff_hot
      - OTA1 and bias extracted
    * - ota1_aux_loops
      - at least 45 deg
-     - 51.51 deg
+     - 63.79 deg
      - ff_hot
      - OTA1 and bias extracted
    * - ota1_cmfb_loop
      - at least 45 deg
-     - 90.7 deg
-     - ss_hot
+     - 90.48 deg
+     - tt
      - OTA1 and bias extracted
    * - ota1_hold_stability
      - at least 45 deg
-     - 51.03 deg
+     - 58.92 deg
      - ff_hot
      - OTA1 and bias extracted
-   * - ota1_psrr_vdd, worst of 30 mismatch samples
+   * - ota1_psrr_vdd, worst of 30 mismatch samples, input-referred: the
+       differential source at OTA1's pins that gives the same output as
+       40 kHz ripple on the rail (the bias block included), in the
+       integrating phase with Cs1 on the references and a 10 uA bias
+       current
      - at least 60 dB
-     - 68.9 dB
-     - tt sample 10
-     - OTA1 schematic, bias extracted
-   * - ota1_psrr_vss, worst of 30 mismatch samples
+     - 70.21 dB
+     - ff, 1.62 V, 85 C, low passives, sample 10
+     - OTA1 schematic, bias and switches extracted
+   * - ota1_psrr_vss, the same from vss
      - at least 60 dB
-     - 68.89 dB
-     - tt sample 10
-     - OTA1 schematic, bias extracted
+     - 67.14 dB
+     - ff, 1.62 V, 85 C, low passives, sample 11
+     - OTA1 schematic, bias and switches extracted
    * - ota1_inband_noise (the project's row), 10 Hz to 40 kHz
      - at most 15 uV
      - 13.56 uV
@@ -331,7 +341,7 @@ column says where a row uses a schematic instead.
      - routed
    * - ota1_dc_gain_extracted (signoff/ota1.toml)
      - at least 80 dB
-     - 102 dB
+     - 102.5 dB
      - ff_hot
      - OTA1 extracted, bias schematic
    * - ota2_phase_margin_extracted (signoff/ota2.toml)
@@ -380,9 +390,9 @@ column says where a row uses a schematic instead.
      -
      - layout
 
-The SNDR is 72.78 dB at tt, 72.79 dB at ss_cold, 72.16 dB at ss_hot,
-73.39 dB at ff_cold and 72.35 dB at ff_hot. The margin at ss_hot is
-0.16 dB, and the worst of four seeds moves by a few tenths of a dB with
+The SNDR is 72.68 dB at tt, 72.60 dB at ss_cold, 72.34 dB at ss_hot,
+72.62 dB at ff_cold and 72.78 dB at ff_hot. The margin at ss_hot is
+0.34 dB, and the worst of four seeds moves by a few tenths of a dB with
 small changes of the parameters (see the design notes). The output offset
 is untrimmed and only reported. The extracted comparator's offset at
 nominal devices (0.125 to 0.140 mV, found by bisection to 0.09 mV) is
@@ -455,29 +465,29 @@ input, and compares their weighted means.
      - ff_cold
      - ff_hot
    * - OTA1 DC gain (dB)
-     - 109.1
-     - 112.5
-     - 106.6
-     - 110.7
-     - 102.0
+     - 109.5
+     - 112.7
+     - 106.9
+     - 111.2
+     - 102.5
    * - OTA1 feedback factor in the loop
-     - 0.571
+     - 0.572
      - 0.589
      - 0.577
      - 0.567
      - 0.551
    * - OTA1 loop crossover (MHz)
-     - 72.0
-     - 74.9
-     - 57.4
-     - 97.9
-     - 73.0
+     - 71.3
+     - 74.2
+     - 56.8
+     - 97.0
+     - 72.2
    * - OTA1 slew rate in the loop (V/us)
-     - 119
+     - 118
      - 99
-     - 100
-     - 143
-     - 140
+     - 99
+     - 142
+     - 139
    * - OTA2 DC gain (dB)
      - 57.0
      - 60.2
@@ -515,11 +525,11 @@ input, and compares their weighted means.
      - 21.3
      - 26.4
    * - in-band OTA1 white noise, folded (uV)
-     - 24.8
-     - 19.6
-     - 25.6
-     - 23.0
-     - 30.4
+     - 24.7
+     - 19.5
+     - 25.5
+     - 22.9
+     - 30.3
    * - in-band OTA1 noise from .noise, at the input (uV)
      - 12.8
      - 11.9
@@ -527,17 +537,17 @@ input, and compares their weighted means.
      - 12.0
      - 13.7
    * - total in-band noise and distortion (uV)
+     - 93.0
+     - 93.8
+     - 96.7
+     - 93.6
      - 91.9
-     - 91.8
-     - 98.6
-     - 85.7
-     - 96.6
    * - SNDR (dB)
+     - 72.68
+     - 72.60
+     - 72.34
+     - 72.62
      - 72.78
-     - 72.79
-     - 72.16
-     - 73.39
-     - 72.35
    * - weighted mean, model and transistors
      - 0.2501, 0.2501
      - 0.2501, 0.2497
@@ -570,28 +580,26 @@ equations. ``make sizing`` runs it beside the gain decks.
    * - Source
      - UGF
      - Against the equations
-   * - equations 1, 4 and 5 (GBW0 85.6 MHz, P3 305.2 MHz)
-     - 82.6 MHz
+   * - equations 1, 4 and 5 (GBW0 84.8 MHz, P3 305.7 MHz)
+     - 81.9 MHz
      -
    * - ngspice, schematic
-     - 77.5 MHz
+     - 76.9 MHz
      - -6%
    * - ngspice, extracted layout
-     - 76.3 MHz
+     - 75.4 MHz
      - -8%
 
 The equations leave out the pole at the source of the PMOS cascode and the
 doublets of the boosting loops, which the schematic adds, and the wiring of
-the compact layout, which carries 974 fF in all. The paper reports
+the compact layout, which carries 1,010 fF in all. The paper reports
 its own simulated and measured GBW within 30% of the optimization.
 
 Curves
 ------
 
-The three curves of the model were made by ``make sweeps`` before the leaf
-cells other than OTA1 were drawn, with those blocks as schematics with
-estimated wire loads; the Bode plot and the layout picture are of the
-design described here.
+The curves were made by ``make plots`` on the design described here, with
+every cell simulated from its extracted layout.
 
 .. figure:: model_spectrum.png
 
@@ -601,21 +609,21 @@ design described here.
 .. figure:: model_amplitude.png
 
    SNDR against input amplitude at 1015.6 Hz, model, tt (``make sweeps``).
-   The peak is 72.49 dB at -4 dBFS. Below about -70 dBFS the signal bins hold
+   The peak is 72.68 dB at -3 dBFS. Below about -70 dBFS the signal bins hold
    as much noise as tone, so the curve flattens near 0 dB.
 
 .. figure:: model_tone_sweep.png
 
    SNDR against tone frequency at -3 dBFS, model, tt (``make sweeps``). SNDR
    falls below 72 dB from 10.2 to 13.4 kHz. The worst outside 10.5 to
-   13.3 kHz is 70.94 dB at 13.36 kHz, at the edge of the dip, and the worst
-   inside is 68.37 dB at 12.58 kHz. The sweep starts at 625 Hz, the
+   13.3 kHz is 71.22 dB at 10.23 kHz, at the edge of the dip, and the worst
+   inside is 68.48 dB at 12.58 kHz. The sweep starts at 625 Hz, the
    lowest tone whose signal bins clear the left-out bins 0 to 3.
 
 .. figure:: ota1_bode.png
 
    Open-loop gain and phase of OTA1 in the integrating phase, extracted, tt
-   (``make sizing``). DC gain 108.9 dB, UGF 76.3 MHz, phase margin 83.8 deg.
+   (``make sizing``). DC gain 109.5 dB, UGF 75.4 MHz, phase margin 83.8 deg.
 
 .. figure:: ota1_layout.png
 
@@ -630,7 +638,8 @@ the model at tt the SNDR stays below 72 dB from 10.2 to 13.4 kHz. The SNDR
 row is judged at 1015.6 Hz, and the dip is reported by the tone sweep.
 
 The 45 us whole-circuit run takes over the plan's 10 minute budget at
-ff_cold. It is listed as open in signoff/pending.
+every corner (13.4 to 17.3 minutes in the CI of 4c5cdf8). It is listed as
+open in signoff/pending.
 
 Every active cell and switch is drawn and simulated extracted; the
 capacitor arrays and the assembled modulator, with its flat extraction, are

@@ -626,14 +626,14 @@ samples at tt alone. Run in the integrating phase (Cs1 through its tgate_in
 switch to a reference and through its tgate_n switch to the virtual ground,
 no shunt on the bias source) at ff, 1.62 V, 85 C with low passives, sample
 10 gave 59.84 dB from vdd and 61.42 dB from vss, against 60 dB. In that
-sample the top sources sat 28 and 56 mV above their Vdsat (0.151 V), against
-80 mV without mismatch, and their output conductances were 29.6 and 15.1 uS,
-so the ripple across them became a differential current. The PMOS booster
-set both drains: its sinks (1 by 0.5 um) carried 2.19 and 3.05 uA, which put
-top_p 28 mV above top_n, and its CMFB held the boosted gates 49 mV above
-their place without mismatch, which raised both drains. The folding nodes
-kept 58 to 68 mV above the sinks' Vdsat in that sample and 64 mV without
-mismatch.
+sample the top sources sat 28 and 56 mV above their Vdsat of 0.151 V,
+against 80 mV without mismatch. Their output conductances were 29.6 and
+15.1 uS, so the ripple across them became a differential current. The PMOS
+booster sets both drains. Its sinks (1 by 0.5 um) carried 2.19 and 3.05 uA,
+which put top_p 28 mV above top_n, and its CMFB held the boosted gates 49 mV
+above their place without mismatch, which raised both drains. The folding
+nodes kept 58 to 68 mV above the sinks' Vdsat in that sample and 64 mV
+without mismatch.
 
 Each attempt was run on the schematic over the 30 samples of both
 low-supply crossings and with ota1_loops at the five corners. Booster sinks
@@ -647,17 +647,18 @@ brought the vdd figure back to 65.9 dB and cost the NMOS booster 5 degrees.
 The PMOS cascodes are now 64 um wide (16 units) and the replica's cascode
 8 um. Their lower source-gate voltage brings top_p down 48 mV at tt, and
 their Vdsat falls with it (0.149 to 0.112 V), so the highest regulated
-output moves down only 11 mV. The PMOS booster drives twice the gate
-capacitance, so its loop crosses at 90 MHz instead of 130 MHz at ff_hot on
-the schematic and has more margin. The worst sample now gives 70.2 dB from vdd and 67.1 dB
-from vss at ff, 1.62 V, 85 C with low passives, and 72.3 and 70.5 dB over the
-five corners, against 62.0 and 63.5 dB at ff_hot before.
+output moves down only 11 mV. The PMOS booster drives about twice the gate
+capacitance, so on the schematic its loop crosses at 90 MHz instead of
+130 MHz at ff_hot and keeps more margin. The worst sample now gives 70.2 dB
+from vdd and 67.1 dB from vss at ff, 1.62 V, 85 C with low passives, and
+72.3 and 70.5 dB over the five corners, against 62.0 and 63.5 dB at ff_hot
+before.
 
-With the switches in place the deck's clocked transient stopped at its
+With the switches in place, the deck's clocked transient stopped at its
 first step (timestep too small) in 7 to 16 of the 30 samples at that
 crossing, with the trapezoidal rule and with gear, while 1 MH opened the
-loops that the transient must leave open. The deck now opens them with
-10 kH, which gives the same figures where both run, and with gear
-integration every sample and corner runs. The first step of 5 ps puts
+loops that the transient must leave open. The first step of 5 ps puts
 L/dt = 2e17 Ohm in the branch equation of a 1 MH inductor, against entries
-of 1e-3 to 1e3 elsewhere, which is the likely cause.
+of 1e-3 to 1e3 elsewhere, which is the likely cause. The deck now opens
+those loops with 10 kH, which gives the same figures where both run, and
+with gear integration every sample and corner runs.

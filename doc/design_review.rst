@@ -216,46 +216,50 @@ Recorded results
 ----------------
 
 Each result below comes from the make target that the table names. The
-results up to B5 and the crossings were run before every cell was drawn:
+results up to B5 and the crossings were run before every cell was drawn.
 OTA1 is simulated there from its extracted layout wherever a bench takes the
 netlists that signoff lists, and from its schematic in ota1_vds and
 ota1_psrr, and the other blocks were schematics with estimated wire loads.
-C5 and C6 come from runs with every cell extracted, as their entries say. R1 and R7 come from
-the model, with its parameters from the block testbenches of the sign-off
-run (OTA1 extracted).
+C5, C6 and R14 come from runs with every cell extracted, as do R1, R2, R5,
+R6, R7, R10, R11 and OTA1's figures at the crossings, which were run again
+after OTA1's PMOS cascodes were widened. R1 and R7 come from the model,
+with its parameters from the block testbenches of the sign-off run.
 
 R1 (model bench, ``make search``, ``make sweeps``)
    The model's SNDR at -3 dBFS and 1015.6 Hz, worst of four seeds, is
-   72.16 dB at tt, 72.49 dB at ss_cold, 72.39 dB at ss_hot and 73.32 dB at
-   ff_cold in the sign-off run. The search scored the 100 sets of a1 (2 to
+   72.68 dB at tt, 72.60 dB at ss_cold, 72.34 dB at ss_hot, 72.62 dB at
+   ff_cold and 72.78 dB at ff_hot in the clean-clone CI of 4c5cdf8, with
+   every cell extracted. The search scored the 100 sets of a1 (2 to
    6), a2 (15 to 30) and g (0 to 9e-3) with ideal blocks and 40 uV of input
    noise over eight seeds. The plan's set (3, 20, 6e-3) gives a mean of
    72.81 dB and a worst of 72.26 dB at the judged tone, against a best mean
    of 73.08 dB (4, 30, 4.5e-3), and 72.03 dB over the sweep outside the dip,
    second to 72.16 dB (4, 30, 6e-3). Its |i1| peak is 0.74 against 0.77 for
    both. The differences lie within the spread of the seeds, so the plan's
-   set was kept. The tone sweep at tt with the full model gives 72.16 dB or
-   more from 625 Hz to 9.8 kHz and from 15.5 to 39 kHz, below 72 dB from
-   10.2 to 13.4 kHz with 68.37 dB the worst (12.58 kHz), and 70.94 dB at
-   13.36 kHz, the worst outside 10.5 to 13.3 kHz. SNDR peaks at 72.49 dB at
-   -4 dBFS. Met at the judged tone. The dip is a property of the loop and
+   set was kept. The tone sweep at tt with the full model, every cell
+   extracted, gives 72.18 dB or more from 625 Hz to 9.8 kHz and 73.15 dB or
+   more from 15.5 to 39 kHz, below 72 dB from 10.2 to 13.4 kHz with
+   68.48 dB the worst (12.58 kHz), and 71.22 dB at 10.23 kHz, the worst
+   outside 10.5 to 13.3 kHz. SNDR peaks at 72.68 dB at -3 dBFS. Met at the judged tone. The dip is a property of the loop and
    stays reported in the datasheet.
 
 R7 (model bench and its unit test)
    The folded-noise function matches the variance of white noise through a
    single pole, sampled once a clock, within 3%, and the sampled sequence
-   puts 1/OSR of it in band within 10%. In the sign-off run the folded white noise of OTA1 gives 24.1 uV
-   in band at tt (19.2 to 24.9 uV over the corners), against 20 uV in the
-   plan's budget, beside 12.9 uV from the .noise integral and 22.7 uV of
-   kT/C. The model meets the SNDR row with both terms. Met.
+   puts 1/OSR of it in band within 10%. In the clean-clone CI of 4c5cdf8
+   the folded white noise of OTA1 gives 24.7 uV in band at tt (19.5 to
+   30.3 uV over the five corners), against 20 uV in the plan's budget,
+   beside 12.8 uV from the .noise integral and 22.7 uV of kT/C. The model
+   meets the SNDR row with both terms. Met.
 
 R2 (``make review-r2``)
    Worst Vds - Vdsat of OTA1: 94 mV at tt (the NMOS-cascode auxiliary
    amplifier's top devices) and 118 mV at ss_cold (the PMOS-cascode
    auxiliary amplifier's sinks), on the schematic. OTA2: 71 mV at tt and
-   106 mV at ss_cold. ota1_ac at ss_cold on the extracted OTA1 with the
-   input common mode at 0.37 V and 0.57 V: 111.8 and 112.4 dB of DC gain,
-   83.0 and 83.3 degrees of phase margin. Met.
+   106 mV at ss_cold. ota1_ac at ss_cold on the extracted OTA1 with its
+   64 um PMOS cascodes and every cell extracted, with the input common mode
+   at 0.39 V and 0.59 V: 112.4 and 113.0 dB of DC gain, 84.5 and
+   84.7 degrees of phase margin. Met.
 
 R3 (``make review-r3``)
    Charge delivered by Cs1 into a held virtual ground at 0.53, 0.81 and
@@ -270,20 +274,22 @@ R4 (``make review-r4``)
    -0.0003 dB with an inductor ten times larger. Met (5 mV or less).
 
 R5 (``make review-r5``)
-   OTA1 at tt on its extracted layout: boosting loops 59.1 degrees (PMOS)
-   and 70.7 degrees (NMOS), the auxiliary amplifiers' CMFB loops 73.8 and
-   79.1 degrees, main CMFB 93.4 degrees; in the hold phase the worst loop
-   has 58.8 degrees and the main loop 69.3 degrees. OTA2 at tt: 89.0 degrees
-   integrating, 85.3 degrees in the hold phase. The int1_step transient at
-   tt moves the C1 tap by 0.005 mV, the C2 tap by 0.020 mV and the summing
-   node by 0.025 mV in the last 10 ns before phi1e falls. Met.
+   OTA1 at tt on its extracted layout with 64 um PMOS cascodes, every cell
+   extracted: boosting loops 66.3 degrees (PMOS) and 69.6 degrees (NMOS),
+   the auxiliary amplifiers' CMFB loops 80.6 degrees (NMOS side) and
+   85.6 degrees (PMOS side), main CMFB 90.5 degrees; in the hold phase the
+   main loop is the worst, with 65.9 degrees. OTA2 at tt: 88.1 degrees
+   integrating, 86.0 degrees in the hold phase. The int1_step transient at
+   tt moves the C1 tap by 0.001 mV, the C2 tap by 0.016 mV and the summing
+   node by 0.033 mV in the last 10 ns before phi1e falls. Met.
 
 R6 (``make review-r6``)
-   int1_step on the extracted OTA1, from i1 = +-0.75 of full scale (0.752
-   to 0.757 as measured) with the largest opposite step (0.857 to 0.864 of
-   full scale): settling error at the end of phi2 of 4.3e-6 (up) and
-   2.0e-6 (down) at tt, 1.8e-6 and 2.5e-6 at ss_hot, 9.0e-6 and 3.1e-6 at
-   ss_cold, and 2.5e-7 and 1.9e-6 at ff_cold. Met (under 1e-4). The 1.11 of
+   int1_step on the extracted OTA1 with 64 um PMOS cascodes, every cell
+   extracted, from i1 = +-0.75 of full scale (0.751 to 0.757 as measured)
+   with the largest opposite step (0.857 to 0.863 of full scale): settling
+   error at the end of phi2 of 1.6e-6 (up) and 4.1e-6 (down) at tt, 3.7e-6
+   and 4.1e-6 at ss_hot, 5.6e-6 and 3.2e-6 at ss_cold, and 6.9e-6 and
+   1.7e-6 at ff_cold. Met (under 1e-4). The 1.11 of
    full scale and the 1.2e-2 and 2.0e-2 recorded before came from the
    bench's d timing at 1.62 V (see the design notes).
 
@@ -304,16 +310,17 @@ R9 (decimator bench)
    62 failures, so the sign-off run catches it. Met.
 
 R10 (``make review-r10``)
-   OTA1 input-referred noise from 10 Hz to 40 kHz on its extracted layout:
-   12.7 uV at tt, 11.9 uV at ss_cold, 13.0 uV at ss_hot and 12.0 uV at
-   ff_cold, with 128 to 138 nV/rtHz at 1 kHz and a white floor of 14 to
-   22 nV/rtHz. Met (15 uV or less). The schematic gave 11.6 to 12.8 uV.
+   OTA1 input-referred noise from 10 Hz to 40 kHz on its extracted layout,
+   in the clean-clone CI of 4c5cdf8 with every cell extracted: 12.6 uV at
+   tt, 11.8 uV at ss_cold, 12.9 uV at ss_hot, 11.9 uV at ff_cold and
+   13.6 uV at ff_hot, with 127 to 143 nV/rtHz at 1 kHz and a white floor of
+   14 to 23 nV/rtHz. Met (15 uV or less).
 
 R11 (``make review-r11``)
-   ota1_psrr over 30 samples at tt, in the sign-off run on a clean clone:
-   worst 68.3 dB from vdd and 68.3 dB from vss (sample 10), against 51.5 dB
-   before the repair. Met (60 dB or more), on the schematic without wire
-   loads.
+   ota1_psrr over 30 samples at tt, in the clean-clone CI of 4c5cdf8:
+   worst 77.34 dB from vdd (sample 10) and 75.80 dB from vss (sample 11),
+   against 51.5 dB before the repair. Met (60 dB or more), on the OTA1
+   schematic without wire loads, in the integrating-phase deck of R14.
 
 R12 (comparator bench)
    No wrong decision at 1 mV either side of the offset at tt, ss_cold and
@@ -401,9 +408,10 @@ Crossings (``make crossings``)
    Each block's shortest bench at ss 1.62 V -40 C with low passives, ff
    1.62 V 85 C, ff 1.98 V 85 C, and tt with high and with low passives
    (OTA1 extracted; the comparator at its nominal devices, without the
-   mismatch samples). OTA1: 103.8 to 112.5 dB of DC gain, 61.6 to 86.7 MHz
-   of UGF, 80.9 to 83.5 degrees of phase margin, and 11.8 to 13.5 uV of
-   in-band noise, the most at ff 1.98 V 85 C. OTA2: 88.3 degrees or more of
+   mismatch samples). OTA1, rerun with its 64 um PMOS cascodes and every
+   cell extracted: 102.7 to 111.8 dB of DC gain, 66.0 to 95.9 MHz of UGF,
+   82.4 to 84.6 degrees of phase margin, and 11.6 to 13.5 uV of in-band
+   noise, the most at ff 1.98 V 85 C. OTA2: 88.3 degrees or more of
    phase margin, 88.8 degrees or more in its CMFB loop and 84.1 degrees or
    more in the hold phase. Comparator: no wrong decision at 1 mV, decision
    time 0.47 to 1.06 ns, at least 3.5 ns before phi2e. The bias cell,

@@ -75,7 +75,7 @@ The capacitors and the assembled modulator are not drawn yet.
 
 | Cell | Matching | Area | Extracted wiring | Its own row, every corner | Worst, extracted |
 |---|---|---|---|---|---|
-| ota1 | input pair ABBAABBA with dummies; sinks and top sources interdigitated with dummies; each booster pair between dummies; the CMFB replica beside the devices that it copies | 11,766 um2 | 974 fF | DC gain, at least 80 dB (locked) | 102.0 dB, ff_hot |
+| ota1 | input pair ABBAABBA with dummies; sinks and top sources interdigitated with dummies; each booster pair between dummies; the CMFB replica beside the devices that it copies | 11,766 um2 | 1,010 fF | DC gain, at least 80 dB (locked) | 102.5 dB, ff_hot |
 | ota2 | input pair common-centroid, sinks and top sources interdigitated, dummies | 2,163 um2 | 297 fF | phase margin, at least 60 deg | 87.0 deg, ff_cold |
 | comparator | preamplifier pair and latch input pair common-centroid; the latch halves mirror images with equal wires | 3,117 um2 | 253 fF | no wrong decision at 1 mV either side of the offset, loop timing | 0, every corner |
 | bias | mirror units interdigitated with dummies; decoupling MIMs over the devices | 13,216 um2 | 1,208 fF | vcmi and the cascode set points inside their ranges | 5.1 mV inside, ff_cold |
@@ -100,33 +100,40 @@ Results
 
 Every figure below comes from the clean-clone CI run (`.ci/run`, whose
 `make test` runs `signoff run` on each configuration in signoff/) of commit
-7360e3b: SIGNOFF PASS for the six configurations of the drawn cells and
-SIGNOFF OPEN for signoff/bendsm.toml, whose one open item is the planted
-fault that is not caught (below); every row is met at the five corners. Every drawn cell is simulated
-from its extracted layout (Magic, C only, fingers merged) wherever a bench
-takes the netlists that signoff lists; the Views column says where a row
-uses a schematic instead. The model takes its parameters from block
-testbenches that it runs at the same corner on the same views.
+4c5cdf8: SIGNOFF PASS for the six configurations of the drawn cells and for
+signoff/crossings.toml, and SIGNOFF OPEN for signoff/bendsm.toml, whose one
+open item is the planted fault that is not caught (below). Every row is
+judged and met at the five corners, except the two supply-rejection rows.
+CI runs their 30 mismatch samples at tt (the locked rows) and at the two
+low-supply crossings (signoff/crossings.toml: ff, 1.62 V, 85 C and ss,
+1.62 V, -40 C, both with low passives), and a `signoff sim` run of the same
+samples at the five corners outside CI gave at least 72.27 dB from vdd and
+70.49 dB from vss (ff_hot). Their figure below is the worst of all these
+runs, and each run meets the row. Every drawn
+cell is simulated from its extracted layout (Magic, C only, fingers merged)
+wherever a bench takes the netlists that signoff lists; the Views column
+says where a row uses a schematic instead. The model takes its parameters
+from block testbenches that it runs at the same corner on the same views.
 
 | Row | Limit | Figure | Worst at | Views |
 |---|---|---|---|---|
-| model_sndr: SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds | at least 72 dB | 72.16 dB | ss_hot | model, every cell extracted |
-| model_sndr_stretch (stretch) | at least 78 dB | 72.16 dB | ss_hot | model, every cell extracted |
-| model_agreement: weighted means of the model and the transistors, from the modulator bench's one run | at most 0.5% of full scale | 0.0396% | ss_cold | model and transistors, every cell extracted |
+| model_sndr: SNDR at -3 dBFS, 1015.6 Hz, worst of four seeds | at least 72 dB | 72.34 dB | ss_hot | model, every cell extracted |
+| model_sndr_stretch (stretch) | at least 78 dB | 72.34 dB | ss_hot | model, every cell extracted |
+| model_agreement: weighted means of the model and the transistors, from the modulator bench's one run | at most 0.5% of full scale | 0.0198% | ss_cold | model and transistors, every cell extracted |
 | function_typical: weighted-mean error at a quarter of full scale | at most 1% of full scale | 0.009901% | tt | transistors, every cell extracted, 1 pF on d |
-| function_corners: the same at every corner | at most 1% | 0.0297% | ss_cold | transistors, every cell extracted, 1 pF on d |
+| function_corners: the same at every corner | at most 1% | 0.009901% | every corner | transistors, every cell extracted, 1 pF on d |
 | startup: both integrator common modes within 20 mV, preset held until 1 us after the supply is up | at most 5 us | 1.566 us | ss_cold | transistors, every cell extracted, 1 pF on d |
-| power, bias current included | at most 1500 uW | 697.5 uW | tt | transistors, every cell extracted, 1 pF on d |
-| ota1_dc_gain | at least 80 dB | 102 dB | ff_hot | OTA1 and bias extracted |
-| ota1_dc_gain_schematic | at least 80 dB | 101.9 dB | ff_hot | OTA1 schematic, bias extracted |
-| ota1_dc_gain_stretch (stretch) | at least 90 dB | 102 dB | ff_hot | OTA1 and bias extracted |
-| ota1_ugf | at least 30 MHz | 66.59 MHz | ss_hot | OTA1 and bias extracted |
-| ota1_phase_margin | at least 60 deg | 81.7 deg | ff_hot | OTA1 and bias extracted |
-| ota1_aux_loops | at least 45 deg | 51.51 deg | ff_hot | OTA1 and bias extracted |
-| ota1_cmfb_loop | at least 45 deg | 90.7 deg | ss_hot | OTA1 and bias extracted |
-| ota1_hold_stability | at least 45 deg | 51.03 deg | ff_hot | OTA1 and bias extracted |
-| ota1_psrr_vdd, worst of 30 mismatch samples | at least 60 dB | 68.9 dB | tt sample 10 | OTA1 schematic, bias extracted |
-| ota1_psrr_vss, worst of 30 mismatch samples | at least 60 dB | 68.89 dB | tt sample 10 | OTA1 schematic, bias extracted |
+| power, bias current included | at most 1500 uW | 698.2 uW | tt | transistors, every cell extracted, 1 pF on d |
+| ota1_dc_gain | at least 80 dB | 102.5 dB | ff_hot | OTA1 and bias extracted |
+| ota1_dc_gain_schematic | at least 80 dB | 102.5 dB | ff_hot | OTA1 schematic, bias extracted |
+| ota1_dc_gain_stretch (stretch) | at least 90 dB | 102.5 dB | ff_hot | OTA1 and bias extracted |
+| ota1_ugf | at least 30 MHz | 65.8 MHz | ss_hot | OTA1 and bias extracted |
+| ota1_phase_margin | at least 60 deg | 81.76 deg | ff_hot | OTA1 and bias extracted |
+| ota1_aux_loops | at least 45 deg | 63.79 deg | ff_hot | OTA1 and bias extracted |
+| ota1_cmfb_loop | at least 45 deg | 90.48 deg | tt | OTA1 and bias extracted |
+| ota1_hold_stability | at least 45 deg | 58.92 deg | ff_hot | OTA1 and bias extracted |
+| ota1_psrr_vdd, worst of 30 mismatch samples | at least 60 dB | 70.21 dB | ff, 1.62 V, 85 C, low passives, sample 10 | OTA1 schematic, bias and switches extracted |
+| ota1_psrr_vss, worst of 30 mismatch samples | at least 60 dB | 67.14 dB | ff, 1.62 V, 85 C, low passives, sample 11 | OTA1 schematic, bias and switches extracted |
 | ota1_inband_noise (the project's row), 10 Hz to 40 kHz | at most 15 uV | 13.56 uV | ff_hot | OTA1 and bias extracted, .noise estimate |
 | ota2_phase_margin | at least 60 deg | 86.99 deg | ff_cold | OTA2 and bias extracted |
 | ota2_cmfb_loop | at least 45 deg | 88.68 deg | ff_cold | OTA2 and bias extracted |
@@ -138,7 +145,7 @@ testbenches that it runs at the same corner on the same views.
 | decimator_violations: routing and antenna markers | 0 | 0 markers |  | OpenROAD flow |
 | decimator_setup_slack, 5% derate | at least 0 | 154.4 ns |  | routed |
 | decimator_hold_slack, 5% derate | at least 0 | 0.2833 ns |  | routed |
-| ota1_dc_gain_extracted (signoff/ota1.toml) | at least 80 dB | 102 dB | ff_hot | OTA1 extracted, bias schematic |
+| ota1_dc_gain_extracted (signoff/ota1.toml) | at least 80 dB | 102.5 dB | ff_hot | OTA1 extracted, bias schematic |
 | ota2_phase_margin_extracted (signoff/ota2.toml) | at least 60 deg | 86.99 deg | ff_cold | OTA2 extracted, bias schematic |
 | comparator_decisions_extracted (signoff/comparator.toml) | 0 | 0  | tt | comparator extracted, clkgen and switches schematic |
 | bias_set_points_extracted (signoff/bias.toml), smallest margin inside the ranges | at least 0 | 5.126 mV | ff_cold | bias extracted |
@@ -151,9 +158,9 @@ testbenches that it runs at the same corner on the same views.
 | Planted fault | Caught by | Figure |
 |---|---|---|
 | decimator_signed_bits: the decimator sums the bits as +1/-1 | decimator_bench | 62 failing words |
-| resonator_uncrossed: Cg wired uncrossed, so the resonator term changes sign | model_sndr | 67.03 dB at ss_hot, at most 68.64 dB at any corner |
+| resonator_uncrossed: Cg wired uncrossed, so the resonator term changes sign | model_sndr | 67.08 dB at ss_hot, at most 67.93 dB at any corner |
 | ota1_layout_pair_drain: one half of the input pair drawn onto the other folding node | LVS of OTA1 | unmatched folding nodes |
-| ota1_layout_booster_load: a metal1 plate on each folding node of the PMOS booster, about 73 fF each, which LVS cannot see | ota1_aux_loops, on the extracted view | 26.7 deg at ff_cold, at most 33.5 deg at any corner, against 51.5 deg without it |
+| ota1_layout_booster_load: a metal1 plate on each folding node of the PMOS booster, about 73 fF each, which LVS cannot see | ota1_aux_loops, on the extracted view | 37.3 deg at ff_hot, at most 42.8 deg at any corner, against 63.8 deg without it |
 | ota1_aux_swapped: the NMOS booster's inputs swapped in the schematic | not caught, listed in signoff/pending | the compact layout has no track for the swapped gates, so the fault's build stops |
 
 The datasheet gives the model's parameters at every corner, the curves and
@@ -186,26 +193,29 @@ The whole-circuit bench simulates 230 clocks (45 us) with Gear integration
 at reltol=3e-4 and the KLU solver, which keep every comparator decision
 with the summing node once the comparator has its preamplifier (see the
 design notes). It runs once a corner, and the model's block testbenches run
-beside it. In the clean-clone CI of 7360e3b on 8 shared cores, one thread
-each, the 45 us run took 13.5 min at tt, 13.7 min at ss_cold, 13.5 min at ss_hot, 16.5 min at ff_cold and 13.5 min at ff_hot, so it is over the architecture's budget of
-10 minutes and the budget stands in signoff/pending.
+beside it. In the clean-clone CI of 4c5cdf8 on 8 shared cores, one thread
+each, the 45 us run took 14.3 min at tt, 14.2 min at ss_cold, 13.4 min at
+ss_hot, 17.3 min at ff_cold and 13.7 min at ff_hot, so it is over the
+architecture's budget of 10 minutes and the budget stands in
+signoff/pending.
 
 CI's time on 8 shared cores, from `.ci/run` on a clean clone with an empty
 HOME (`tools/signoff_all` runs the configurations side by side and prints
 each one's time):
 
-| Run | e4bc292, four corners, OTA1 drawn | 7360e3b, five corners, every cell drawn |
+| Run | 7360e3b, five corners, every cell drawn | 4c5cdf8, with signoff/crossings.toml |
 |---|---|---|
-| whole CI, wall | 19.3 min | 29.6 min |
-| whole CI, CPU | 113 CPU-min | 178 CPU-min |
-| signoff/bendsm.toml | 18.6 min, 102.6 CPU-min | 29.1 min, 152.5 CPU-min |
-| signoff/ota1.toml | 0.5 min, 1.6 CPU-min | 2.1 min, 1.9 CPU-min |
-| signoff/ota2.toml | not drawn | 1.0 min, 1.1 CPU-min |
-| signoff/comparator.toml | not drawn | 4.8 min, 6.8 CPU-min |
-| signoff/bias.toml | not drawn | 1.1 min, 1.3 CPU-min |
-| signoff/clkgen.toml | not drawn | 2.0 min, 2.6 CPU-min |
-| signoff/switches.toml | not drawn | 0.3 min, 0.2 CPU-min |
-| `make modulator` in a fresh clone, beside the tests | 8.7 min, 8.7 CPU-min | 14.6 min, 12.3 CPU-min |
+| whole CI, wall | 29.6 min | 26.1 min |
+| whole CI, CPU | 178 CPU-min | 166 CPU-min |
+| signoff/bendsm.toml | 29.1 min, 152.5 CPU-min | 25.7 min, 132.7 CPU-min |
+| signoff/crossings.toml | not run | 4.5 min, 8.0 CPU-min |
+| signoff/ota1.toml | 2.1 min, 1.9 CPU-min | 2.2 min, 1.5 CPU-min |
+| signoff/ota2.toml | 1.0 min, 1.1 CPU-min | 0.9 min, 0.9 CPU-min |
+| signoff/comparator.toml | 4.8 min, 6.8 CPU-min | 5.3 min, 6.4 CPU-min |
+| signoff/bias.toml | 1.1 min, 1.3 CPU-min | 1.0 min, 1.0 CPU-min |
+| signoff/clkgen.toml | 2.0 min, 2.6 CPU-min | 2.1 min, 2.2 CPU-min |
+| signoff/switches.toml | 0.3 min, 0.2 CPU-min | 0.4 min, 0.2 CPU-min |
+| `make modulator` in a fresh clone, beside the tests | 14.6 min, 12.3 CPU-min | 15.2 min, 12.3 CPU-min |
 
 The model, the decimator and the studies outside CI have targets of their
 own:
@@ -223,7 +233,9 @@ Design review runs are make targets (`make review`, or `review-r2` to
 `review-r11` one at a time), and their results are recorded in the Design
 review manual, section Recorded results. `make crossings` runs each block's
 shortest bench at the crossings of the supply, temperature and passive
-ranges, recorded in the same manual. `make cpu-time` repeats the 5 us
+ranges, recorded in the same manual; OTA1's supply rejection, which needs
+its mismatch samples, is judged at the two low-supply crossings in CI by
+signoff/crossings.toml instead. `make cpu-time` repeats the 5 us
 whole-circuit run at ss_cold, and `make doc/cells_layout.png` and `make
 doc/ota1_layout.png` redraw the layout pictures.
 
