@@ -652,7 +652,11 @@ capacitance, so on the schematic its loop crosses at 90 MHz instead of
 130 MHz at ff_hot and keeps more margin. The worst sample now gives 70.2 dB
 from vdd and 67.1 dB from vss at ff, 1.62 V, 85 C with low passives, and
 72.3 and 70.5 dB over the five corners, against 62.0 and 63.5 dB at ff_hot
-before.
+before. In the clean-clone CI of 4c5cdf8 the 45 us whole-circuit run took
+13.4 to 17.3 minutes a corner, against 13.5 to 16.5 minutes before (at most
+6% more at any corner, on shared cores), and the model's tone sweep at tt
+(``make sweeps``) stays below 72 dB from 10.2 to 13.4 kHz, with 68.48 dB at
+its worst against 68.37 dB before.
 
 With the switches in place, the deck's clocked transient stopped at its
 first step (timestep too small) in 7 to 16 of the 30 samples at that
