@@ -234,7 +234,7 @@ R1 (model bench, ``make search``, ``make sweeps``)
    noise over eight seeds. The plan's set (3, 20, 6e-3) gives a mean of
    72.81 dB and a worst of 72.26 dB at the judged tone, against a best mean
    of 73.08 dB (4, 30, 4.5e-3), and 72.03 dB over the sweep outside the dip,
-   second to 72.16 dB (4, 30, 6e-3). Its |i1| peak is 0.74 against 0.77 for
+   second to 72.16 dB (4, 30, 6e-3). Its \|i1\| peak is 0.74 against 0.77 for
    both. The differences lie within the spread of the seeds, so the plan's
    set was kept. The tone sweep at tt with the full model, every cell
    extracted, gives 72.18 dB or more from 625 Hz to 9.8 kHz and 73.15 dB or
